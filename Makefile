@@ -6,7 +6,7 @@ BUILD := build
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 BENCHES := ac noise loop_dm loop_cm loop_settle psrr startup tran ciss
 XSCHEM := xschem -n -s -q -x --rcfile xschem/xschemrc --tcl 'set undo_type memory'
-DEVICE_LISTS := $(wildcard blocks/*.spice)
+DEVICE_LISTS := blocks/hesmar_pseudo.spice $(filter-out blocks/hesmar_pseudo.spice,$(wildcard blocks/*.spice))
 
 .PHONY: all deps schematics netlist size typ corners mc crossings test unit signoff clean \
         layout model ecg overload

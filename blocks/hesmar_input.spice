@@ -1,8 +1,4 @@
 * Hesmar input network
-* The settle switches share one isolated p-well, node pwell, tied to nothing: it carries no differential signal,
-* so its junctions on the gates load the summing nodes but do not set f_low.
-* The p-well to deep n-well diode (pw2dn, cathode on VDD) is left out: in ngspice 45 the area part of that
-* level-3 diode returns its current to ground instead of its anode when the anode is not ground.
 .subckt hesmar_input inp inn gp gn outp outn lsp lsn settle VDD VSS
 * input capacitor gp
 XCIP1 gp inp sky130_fd_pr__cap_mim_m3_1 W=6.92 L=6.92 ; Cin unit 1 of 100, 100 fF, top plate on the gate
@@ -108,7 +104,7 @@ XCIP100 gp inp sky130_fd_pr__cap_mim_m3_1 W=6.92 L=6.92 ; Cin unit 100 of 100, 1
 * feedback capacitor gp
 XCFP1 gp outn sky130_fd_pr__cap_mim_m3_1 W=6.92 L=6.92 ; Cf, one 100 fF unit, gain 100 set by unit count
 * pseudo-resistor gp
-XRP gp lsn VSS hesmar_pseudo ; 8 pfet junctions, f_low below 1 Hz with Cf at cap low
+XRP gp lsn line VSS hesmar_pseudo ; 8 switched lvt pfets, off junctions set f_low below 1 Hz with Cf at cap low
 * gate wiring gp
 CGP gp VSS 15f ; wire load 150 um across the Cin array
 * input capacitor gn
@@ -215,14 +211,16 @@ XCIN100 gn inn sky130_fd_pr__cap_mim_m3_1 W=6.92 L=6.92 ; Cin unit 100 of 100, 1
 * feedback capacitor gn
 XCFN1 gn outp sky130_fd_pr__cap_mim_m3_1 W=6.92 L=6.92 ; Cf, one 100 fF unit, gain 100 set by unit count
 * pseudo-resistor gn
-XRN gn lsp VSS hesmar_pseudo ; 8 pfet junctions, f_low below 1 Hz with Cf at cap low
+XRN gn lsp line VSS hesmar_pseudo ; 8 switched lvt pfets, off junctions set f_low below 1 Hz with Cf at cap low
 * gate wiring gn
 CGN gn VSS 15f ; wire load 150 um across the Cin array
-* settle switches
-XMSP gp settle lsn pwell sky130_fd_pr__nfet_01v8 W=0.42 L=0.5 ; minimum junction on the gate, 7.5-7.8 kohm on
-XMSN gn settle lsp pwell sky130_fd_pr__nfet_01v8 W=0.42 L=0.5 ; minimum junction on the gate, 7.5-7.8 kohm on
-CPWELL pwell VSS 1f ; wire load 10 um, the body strap between the two switch taps
-CSETTLE settle VSS 20f ; wire load 200 um to both switches
+* chain gate line
+XMLP line settle VDD VDD sky130_fd_pr__pfet_01v8 W=0.42 L=1 ; holds the chain gates at VDD while settle is low
+XMLN line settle VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=1 ; pulls the chain gates to VSS while settle is high
+CLINE line VSS 20f ; wire load 200 um to both chains
+CSETTLE settle VSS 10f ; wire load 100 um to the line driver and equalizers
+* return equalizer
+XMRQ lsp settle lsn VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.5 ; ties both returns to one level while settling, so the release kick is the OTA offset only
 * output equalizer
 XMEQ outp settle outn VSS sky130_fd_pr__nfet_01v8 W=4 L=0.5 ; shorts the outputs while settling, 2-5.5 kohm, so the follower loop gain stays far below 1
 .ends

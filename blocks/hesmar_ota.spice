@@ -88,14 +88,14 @@ XMSP3 fp vbn ssp VSS sky130_fd_pr__nfet_01v8 W=8 L=16 ; sink unit 3 of 6, 0.5 uA
 XMSP4 fp vbn ssp VSS sky130_fd_pr__nfet_01v8 W=8 L=16 ; sink unit 4 of 6, 0.5 uA each
 XMSP5 fp vbn ssp VSS sky130_fd_pr__nfet_01v8 W=8 L=16 ; sink unit 5 of 6, 0.5 uA each
 XMSP6 fp vbn ssp VSS sky130_fd_pr__nfet_01v8 W=8 L=16 ; sink unit 6 of 6, 0.5 uA each
-XRSP ssp VSS VSS sky130_fd_pr__res_high_po W=0.35 L=102 ; sink degeneration, 0.3 V at 3 uA, quiets the sink 1/f with the 128 um2 gates
+XRSP ssp VSS VSS sky130_fd_pr__res_high_po W=1.41 L=443.5 ; sink degeneration, 0.3 V at 3 uA, quiets the sink 1/f; W=1.41 for 0.09% matching, the largest part of the OTA offset
 XMSN1 fn vbn ssn VSS sky130_fd_pr__nfet_01v8 W=8 L=16 ; sink unit 1 of 6, 0.5 uA each
 XMSN2 fn vbn ssn VSS sky130_fd_pr__nfet_01v8 W=8 L=16 ; sink unit 2 of 6, 0.5 uA each
 XMSN3 fn vbn ssn VSS sky130_fd_pr__nfet_01v8 W=8 L=16 ; sink unit 3 of 6, 0.5 uA each
 XMSN4 fn vbn ssn VSS sky130_fd_pr__nfet_01v8 W=8 L=16 ; sink unit 4 of 6, 0.5 uA each
 XMSN5 fn vbn ssn VSS sky130_fd_pr__nfet_01v8 W=8 L=16 ; sink unit 5 of 6, 0.5 uA each
 XMSN6 fn vbn ssn VSS sky130_fd_pr__nfet_01v8 W=8 L=16 ; sink unit 6 of 6, 0.5 uA each
-XRSN ssn VSS VSS sky130_fd_pr__res_high_po W=0.35 L=102 ; sink degeneration, 0.3 V at 3 uA, quiets the sink 1/f with the 128 um2 gates
+XRSN ssn VSS VSS sky130_fd_pr__res_high_po W=1.41 L=443.5 ; sink degeneration, as XRSP
 * NMOS cascodes
 XMCP1 outp vbnc fp VSS sky130_fd_pr__nfet_01v8 W=1 L=4 ; L=4 for cascode gain, cascode unit 1 of 4, 0.25 uA each
 XMCP2 outp vbnc fp VSS sky130_fd_pr__nfet_01v8 W=1 L=4 ; L=4 for cascode gain, cascode unit 2 of 4, 0.25 uA each
@@ -124,8 +124,8 @@ XRUN VDD sun VSS sky130_fd_pr__res_high_po W=0.35 L=410 ; top degeneration, 0.2 
 XMVN tn cmfb svn VDD sky130_fd_pr__pfet_01v8_lvt W=8 L=2 ; steered half, mirrors the common mode amplifier diode
 XRVN VDD svn VSS sky130_fd_pr__res_high_po W=0.35 L=410 ; top degeneration, 0.2 V
 * level shift followers
-XML1 VDD outp lsp VSS sky130_fd_pr__nfet_01v8 W=4 L=1 ; follower of outp, sets the gate level
-XML2 VDD outn lsn VSS sky130_fd_pr__nfet_01v8 W=4 L=1 ; follower of outn
+XML1 VDD outp lsp VSS sky130_fd_pr__nfet_01v8_lvt W=20 L=1 ; follower of outp, lvt so the chain sits high enough to turn on in settle, VGS 0.47 V at ss, 0 C
+XML2 VDD outn lsn VSS sky130_fd_pr__nfet_01v8_lvt W=20 L=1 ; follower of outn
 XMLP1 lsp vbf VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=4 ; follower sink unit 1 of 10, 0.5 uA pulls a 20 pF gate down 0.4 V within 20 us of settle
 XMLP2 lsp vbf VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=4 ; follower sink unit 2 of 10, 0.5 uA pulls a 20 pF gate down 0.4 V within 20 us of settle
 XMLP3 lsp vbf VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=4 ; follower sink unit 3 of 10, 0.5 uA pulls a 20 pF gate down 0.4 V within 20 us of settle
@@ -146,19 +146,4 @@ XMLN7 lsn vbf VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=4 ; follower sink unit 7 of 
 XMLN8 lsn vbf VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=4 ; follower sink unit 8 of 10
 XMLN9 lsn vbf VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=4 ; follower sink unit 9 of 10
 XMLN10 lsn vbf VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=4 ; follower sink unit 10 of 10
-* wire loads
-CWTAIL tail VSS 30f ; wire load 300 um along the input pair array
-CWINP inp VSS 30f ; wire load 300 um of gate strap across the inp units
-CWINN inn VSS 30f ; wire load 300 um of gate strap across the inn units
-CWFP fp VSS 30f ; wire load 300 um from the pair to the sinks and cascodes
-CWFN fn VSS 30f ; wire load 300 um from the pair to the sinks and cascodes
-CWOUTP outp VSS 10f ; wire load 100 um to the output pin
-CWOUTN outn VSS 10f ; wire load 100 um to the output pin
-CWVBN vbn VSS 10f ; wire load 100 um of sink gate line
-CWVBNC vbnc VSS 5f ; wire load 50 um of cascode gate line
-CWVBPC vbpc VSS 5f ; wire load 50 um of cascode gate line
-CWVBP vbp VSS 5f ; wire load 50 um of top source gate line
-CWVBF vbf VSS 5f ; wire load 50 um of follower sink line
-CWCMFB cmfb VSS 5f ; wire load 50 um to the steered top sources
-CWIBIAS ibias VSS 5f ; wire load 50 um from the pin to the mirror
 .ends

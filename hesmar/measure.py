@@ -23,6 +23,7 @@ SUPPLY_WINDOW_S = (0.5e-3, 1e-3)
 TRAN_PERIODS = 3
 TRAN_POINTS_PER_PERIOD = 1000
 NOISE_GRID_POINTS = 20001
+GATE_BAND_V = 1e-3
 
 
 class MeasureError(Exception):
@@ -313,22 +314,44 @@ def settle_time(time, values, target, band=SETTLE_BAND):
     return float(time[last] + fraction * (time[last + 1] - time[last]))
 
 
-def measure_startup(time, vbias, idd, live, live_min, live_max, gate_errors=None):
+def measure_startup(time, vbias, idd, live, live_min, live_max, window=SUPPLY_WINDOW_S):
     if not live_min <= live <= live_max:
         raise MeasureError(f"vbias_live = {live:.6g} V lies outside {live_min:g} to {live_max:g} V: dead or wrong bias")
     duration = time[-1] - time[0]
     final = window_mean(time, vbias, time[-1] - FINAL_FRACTION * duration, time[-1])
     if abs(final - live) > SETTLE_BAND * abs(live):
         raise MeasureError(f"final vbias {final:.6g} V is not within {SETTLE_BAND:.0%} of the live {live:.6g} V")
-    figures = {
+    return {
         "t_settle_us": (settle_time(time, vbias, live) - time[0]) * 1e6,
-        "idd_ua": window_mean(time, idd, *SUPPLY_WINDOW_S) * 1e6,
+        "idd_ua": window_mean(time, idd, *window) * 1e6,
     }
-    if gate_errors is not None:
-        positive, negative = gate_errors
-        worst = positive[-1] if abs(positive[-1]) >= abs(negative[-1]) else negative[-1]
-        figures["gate_error_mv"] = float(worst) * 1e3
-    return figures
+
+
+def value_at(time, values, at):
+    """Linear interpolation at one instant inside the record."""
+    if not time[0] <= at <= time[-1]:
+        raise MeasureError(f"{at:g} s lies outside the record {time[0]:g} to {time[-1]:g} s")
+    return float(np.interp(at, time, values))
+
+
+def measure_release(time, vout, error_p, error_n, release_s, hold_s, band=GATE_BAND_V):
+    """Output kick after settle falls, and how the gates had settled before it."""
+    if not 0 < release_s < time[-1] or hold_s <= 0:
+        raise MeasureError(f"release at {release_s:g} s with hold {hold_s:g} s does not fit the record")
+    before = time <= release_s
+    if np.count_nonzero(before) < 2:
+        raise MeasureError("no samples before the release")
+    worst = np.maximum(np.abs(error_p), np.abs(error_n))[before]
+    outside = worst > band
+    if outside[-1]:
+        raise MeasureError(f"gates not within {band * 1e3:g} mV of their returns at the release ({worst[-1] * 1e3:.4g} mV)")
+    settled = time[before][np.nonzero(outside)[0][-1] + 1] if np.any(outside) else time[0]
+    errors = [value_at(time, error, release_s) for error in (error_p, error_n)]
+    return {
+        "kick_mv": value_at(time, vout, release_s + hold_s) * 1e3,
+        "gate_error_mv": max(errors, key=abs) * 1e3,
+        "gate_settle_us": float(settled) * 1e6,
+    }
 
 
 # Command line
@@ -357,14 +380,17 @@ def _load(directory, kind, args):
         data = read_wrdata(path)
         time = time_scale(vector(data, "time", path), path)
         live = read_settings(directory / "op.txt", ["vbias_live"])["vbias_live"]
-        present = [name for name in ("gp_err_p", "gp_err_n") if name in data]
-        gate_errors = None
-        if len(present) == 1:
-            raise MeasureError(f"{path} has {present[0]} without its partner")
-        if present:
-            gate_errors = (vector(data, "gp_err_p", path), vector(data, "gp_err_n", path))
+        if not 0 <= args.idd_from < args.idd_to:
+            raise MeasureError("--idd-from must be at least 0 and below --idd-to")
         return measure_startup(time, vector(data, "vbias", path), vector(data, "idd", path),
-                               live, args.live_min, args.live_max, gate_errors)
+                               live, args.live_min, args.live_max, (args.idd_from, args.idd_to))
+    if kind == "release":
+        path = directory / "release.txt"
+        data = read_wrdata(path)
+        time = time_scale(vector(data, "time", path), path)
+        timing = read_settings(directory / "timing.txt", ["release_s", "hold_s"])
+        return measure_release(time, vector(data, "vout", path), vector(data, "error_p", path),
+                               vector(data, "error_n", path), timing["release_s"], timing["hold_s"])
     if kind == "noise":
         path = directory / "noise.txt"
         data = read_wrdata(path)
@@ -394,8 +420,11 @@ def parser():
     startup = kinds.add_parser("startup", help="bias settling and supply current (startup.txt, op.txt)")
     startup.add_argument("--live-min", type=float, required=True, help="lowest live vbias in V")
     startup.add_argument("--live-max", type=float, required=True, help="highest live vbias in V")
+    startup.add_argument("--idd-from", type=float, default=SUPPLY_WINDOW_S[0], help="start of the supply window in s")
+    startup.add_argument("--idd-to", type=float, default=SUPPLY_WINDOW_S[1], help="end of the supply window in s")
     kinds.add_parser("noise", help="input noise over 1-150 Hz (noise.txt, gate.txt, chain.txt)")
     kinds.add_parser("psrr", help="supply rejection (psrr.txt)")
+    kinds.add_parser("release", help="output kick after settle falls (release.txt, timing.txt)")
     return top
 
 

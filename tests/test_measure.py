@@ -401,18 +401,14 @@ LIVE = 0.4
 STARTUP_ARGS = ["startup", "--live-min", "0.2", "--live-max", "0.6"]
 
 
-def startup_case(directory, time_constant=50e-6, live=LIVE, gate_errors=(3e-3, -5e-3)):
+def startup_case(directory, time_constant=50e-6, live=LIVE):
     dense = np.arange(0.0, 0.75e-3 + 1e-12, 0.5e-6)
     sparse = np.arange(0.75e-3 + 1e-9, 1.2e-3 + 1e-12, 5e-6)
     time = np.concatenate([dense, sparse])
     vbias = LIVE * (1.0 - np.exp(-time / time_constant))
     # 10 uA until 0.75 ms, 14 uA after: 12 uA time-weighted over 0.5-1 ms
     idd = np.where(time <= 0.75e-3, 10e-6, 14e-6)
-    columns = {"time": time, "vbias": vbias, "idd": idd}
-    if gate_errors is not None:
-        columns["gp_err_p"] = np.linspace(0.0, gate_errors[0], len(time))
-        columns["gp_err_n"] = np.linspace(0.0, gate_errors[1], len(time))
-    write_wrdata(directory / "startup.txt", columns)
+    write_wrdata(directory / "startup.txt", {"time": time, "vbias": vbias, "idd": idd})
     write_settings(directory / "op.txt", {"vbias_live": live})
 
 
@@ -425,24 +421,19 @@ def test_startup_command(tmp_path, monkeypatch, capsys):
     assert figures["t_settle_us"] == pytest.approx(230.2585, rel=1e-3)
     # a plain sample mean would give about 10.4 uA on this grid
     assert figures["idd_ua"] == pytest.approx(12.0, rel=1e-4)
-    assert figures["gate_error_mv"] == pytest.approx(-5.0, rel=1e-6)
 
 
-@pytest.mark.parametrize("errors, hand", [((3e-3, -5e-3), -5.0), ((-5e-3, 3e-3), -5.0),
-                                          ((5e-3, -3e-3), 5.0), ((-3e-3, 5e-3), 5.0)])
-def test_gate_error_worst_in_both_orders(tmp_path, monkeypatch, capsys, errors, hand):
-    print(f"gate errors {errors} give {hand} mV")
-    startup_case(tmp_path, gate_errors=errors)
-    code, figures, _ = run_cli(tmp_path, STARTUP_ARGS, monkeypatch, capsys)
-    assert code == 0
-    assert figures["gate_error_mv"] == pytest.approx(hand, rel=1e-6)
+def test_startup_supply_window(tmp_path, monkeypatch, capsys):
+    print("startup: supply current over a window after the step")
+    startup_case(tmp_path)
+    code, figures, _ = run_cli(tmp_path, STARTUP_ARGS + ["--idd-from", "0.8e-3", "--idd-to", "1.1e-3"], monkeypatch, capsys)
+    assert code == 0 and figures["idd_ua"] == pytest.approx(14.0, rel=1e-6)
 
 
-def test_startup_without_gate_errors(tmp_path, monkeypatch, capsys):
-    print("startup without gate error vectors prints no gate error")
-    startup_case(tmp_path, gate_errors=None)
-    code, figures, _ = run_cli(tmp_path, STARTUP_ARGS, monkeypatch, capsys)
-    assert code == 0 and "gate_error_mv" not in figures
+def test_startup_reversed_window_fails(tmp_path, monkeypatch, capsys):
+    print("startup: supply window that ends before it starts")
+    startup_case(tmp_path)
+    assert_fails(tmp_path, STARTUP_ARGS + ["--idd-from", "1e-3", "--idd-to", "0.5e-3"], monkeypatch, capsys)
 
 
 def test_startup_late_excursion_fails(tmp_path, monkeypatch, capsys):
@@ -589,6 +580,67 @@ def test_psrr_out_of_range_fails(tmp_path, monkeypatch, capsys):
     assert code != 0 and not figures
 
 
+# release
+
+def release_case(directory, errors=(0.2e-3, -0.4e-3), tau=50e-6, kick=0.03, release_s=1e-3, hold_s=1e-3):
+    time = np.arange(0.0, release_s + hold_s + 50e-6, 1e-6)
+    decay = np.exp(-time / tau)
+    # gates settle exponentially from 50 mV toward their final errors
+    error_p = errors[0] + 0.05 * decay
+    error_n = errors[1] + 0.05 * decay
+    # output held at 0 until the release, then steps to the kick
+    vout = np.where(time <= release_s, 0.0, kick)
+    write_wrdata(directory / "release.txt", {"time": time, "vout": vout, "error_p": error_p, "error_n": error_n})
+    write_settings(directory / "timing.txt", {"release_s": release_s, "hold_s": hold_s})
+
+
+def test_release_command(tmp_path, monkeypatch, capsys):
+    print("release: 30 mV kick, gates within 1 mV after 50 us * ln(50 / 0.8)")
+    release_case(tmp_path)
+    code, figures, _ = run_cli(tmp_path, ["release"], monkeypatch, capsys)
+    assert code == 0
+    assert figures["kick_mv"] == pytest.approx(30.0, rel=1e-9)
+    assert figures["gate_error_mv"] == pytest.approx(-0.4, rel=1e-3)
+    # the p side leaves the 1 mV band last: 0.2 mV + 50 mV exp(-t/tau) = 1 mV, on a 1 us grid
+    assert figures["gate_settle_us"] == pytest.approx(50.0 * math.log(50.0 / 0.8), abs=1.0)
+
+
+@pytest.mark.parametrize("errors, hand", [((0.2e-3, -0.4e-3), -0.4), ((-0.4e-3, 0.2e-3), -0.4),
+                                          ((0.4e-3, -0.2e-3), 0.4), ((-0.2e-3, 0.4e-3), 0.4)])
+def test_release_gate_error_worst_in_both_orders(tmp_path, monkeypatch, capsys, errors, hand):
+    print(f"release gate errors {errors} give {hand} mV")
+    release_case(tmp_path, errors=errors)
+    code, figures, _ = run_cli(tmp_path, ["release"], monkeypatch, capsys)
+    assert code == 0 and figures["gate_error_mv"] == pytest.approx(hand, rel=1e-3)
+
+
+def test_release_negative_kick(tmp_path, monkeypatch, capsys):
+    print("release: a negative kick keeps its sign")
+    release_case(tmp_path, kick=-0.08)
+    code, figures, _ = run_cli(tmp_path, ["release"], monkeypatch, capsys)
+    assert code == 0 and figures["kick_mv"] == pytest.approx(-80.0, rel=1e-9)
+
+
+def test_release_gates_not_settled_fails(tmp_path, monkeypatch, capsys):
+    print("release while a gate is still 2 mV off its return")
+    release_case(tmp_path, errors=(2e-3, 0.0))
+    assert_fails(tmp_path, ["release"], monkeypatch, capsys)
+
+
+def test_release_hold_beyond_record_fails(tmp_path, monkeypatch, capsys):
+    print("release whose hold runs past the record")
+    release_case(tmp_path)
+    write_settings(tmp_path / "timing.txt", {"release_s": 1e-3, "hold_s": 5e-3})
+    assert_fails(tmp_path, ["release"], monkeypatch, capsys)
+
+
+def test_release_missing_timing_fails(tmp_path, monkeypatch, capsys):
+    print("release without timing.txt")
+    release_case(tmp_path)
+    (tmp_path / "timing.txt").unlink()
+    assert_fails(tmp_path, ["release"], monkeypatch, capsys)
+
+
 # garbled inputs of every kind
 
 KINDS = {
@@ -598,6 +650,7 @@ KINDS = {
     "startup": (startup_case, "startup.txt", STARTUP_ARGS, "idd"),
     "noise": (noise_case, "noise.txt", ["noise"], "inoise"),
     "psrr": (psrr_case, "psrr.txt", ["psrr"], "hsup"),
+    "release": (release_case, "release.txt", ["release"], "vout"),
 }
 
 
@@ -668,15 +721,6 @@ def test_missing_op_file(tmp_path, monkeypatch, capsys):
     print("startup without op.txt")
     startup_case(tmp_path)
     (tmp_path / "op.txt").unlink()
-    assert_fails(tmp_path, STARTUP_ARGS, monkeypatch, capsys)
-
-
-def test_lone_gate_error_vector(tmp_path, monkeypatch, capsys):
-    print("startup with gp_err_p but no gp_err_n")
-    startup_case(tmp_path)
-    data = measure.read_wrdata(tmp_path / "startup.txt")
-    del data["gp_err_n"]
-    write_wrdata(tmp_path / "startup.txt", data)
     assert_fails(tmp_path, STARTUP_ARGS, monkeypatch, capsys)
 
 

@@ -1,0 +1,3 @@
+* Hesmar release: power-up with settle, then release
+.include release.spice
+.end

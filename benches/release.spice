@@ -1,0 +1,32 @@
+* Hesmar release bench body
+.include ../spice/hesmar_channel.spice
+.include fixture.spice
+.param electrode_offset=0.3 ac_p=0 ac_n=0 sine_peak=0 sine_hz=10
+.param vdd=1.8
+.param release_s=2m hold_s=1m
+.csparam release_s={release_s}
+.csparam hold_s={hold_s}
+.csparam stop_s={release_s+hold_s+50u}
+
+* supplies and settle
+Vsupply supply 0 dc {vdd} pwl(0 0 10u {vdd})
+Vhalf half 0 dc {vdd/2} pwl(0 0 10u {vdd/2})
+Vsettle settle_drive 0 dc 0 pwl(0 0 10u {vdd} {release_s} {vdd} {release_s+10n} 0)
+
+* channel
+xdut inp inn outp outn vcm settle VDD 0 hesmar_channel
+
+* power-up, release, hold
+.control
+set num_threads=1
+save outp outn xdut.gp xdut.gn xdut.lsp xdut.lsn
+echo "release_s = $&release_s" > timing.txt
+echo "hold_s = $&hold_s" >> timing.txt
+tran 1u $&stop_s 0 2u uic
+let vout = v(outp) - v(outn)
+let error_p = v(xdut.gp) - v(xdut.lsn)
+let error_n = v(xdut.gn) - v(xdut.lsp)
+set wr_singlescale
+set wr_vecnames
+wrdata release.txt vout error_p error_n
+.endc
