@@ -2,16 +2,18 @@
 
 PYTHON ?= python3
 BLOCKS := hesmar_input hesmar_ota hesmar_cmfb hesmar_bias
+DRAWN := hesmar_ota hesmar_cmfb
+MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 BUILD := build
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
-BENCHES := ac noise loop_dm loop_cm loop_settle psrr startup tran ciss
-XSCHEM := xschem -n -s -q -x --rcfile xschem/xschemrc --tcl 'set undo_type memory'
+BENCHES := ac noise loop_dm loop_cm loop_settle psrr startup release tran ciss
+XSCHEM := xschem -n -s -q -x --tcl 'set undo_type memory'
 DEVICE_LISTS := blocks/hesmar_pseudo.spice $(filter-out blocks/hesmar_pseudo.spice,$(wildcard blocks/*.spice))
 
-.PHONY: all deps schematics netlist size typ corners mc crossings test unit signoff clean \
-        layout model ecg overload
+.PHONY: all deps schematics netlist gds layout png size typ corners mc crossings test unit signoff clean \
+        model ecg overload
 
-all: netlist
+all: netlist gds
 
 # Install the Python packages that the project imports
 deps:
@@ -21,14 +23,40 @@ deps:
 schematics:
 	$(PYTHON) -m hesmar.schematic $(DEVICE_LISTS)
 
-# Netlist the schematics into build/
+# Netlist the schematics into build/, once as tops and once as subcircuits for decks that include them
 netlist: schematics
-	@mkdir -p $(BUILD)/xschem $(HOME)/.xschem
+	@mkdir -p $(BUILD)/xschem $(BUILD)/xschem_sub $(HOME)/.xschem
 	@for block in $(BLOCKS); do \
-	  rm -f $(BUILD)/xschem/$$block.spice; \
-	  HESMAR_NETLIST_DIR=$(abspath $(BUILD)/xschem) $(XSCHEM) -o $(abspath $(BUILD)/xschem) xschem/$$block.sch >/dev/null || exit 1; \
-	  test -s $(BUILD)/xschem/$$block.spice || { echo "netlist: xschem wrote no $$block.spice"; exit 1; }; \
-	  echo "netlist: $(BUILD)/xschem/$$block.spice"; \
+	  for set in xschem:xschemrc xschem_sub:subckt.xschemrc; do \
+	    folder=$(abspath $(BUILD))/$${set%%:*}; rcfile=xschem/$${set#*:}; \
+	    rm -f $$folder/$$block.spice; \
+	    HESMAR_NETLIST_DIR=$$folder $(XSCHEM) --rcfile $$rcfile -o $$folder xschem/$$block.sch >/dev/null || exit 1; \
+	    test -s $$folder/$$block.spice || { echo "netlist: xschem wrote no $$block.spice in $$folder"; exit 1; }; \
+	  done; \
+	  echo "netlist: $(BUILD)/xschem/$$block.spice and $(BUILD)/xschem_sub/$$block.spice"; \
+	done
+
+# Draw the OTA and common-mode amplifier, one Magic script each
+gds:
+	@mkdir -p $(BUILD)/layout $(HOME)
+	@for cell in $(DRAWN); do \
+	  rm -f $(BUILD)/layout/$$cell.gds; \
+	  (cd $(BUILD)/layout && $(MAGIC) ../../layout/$$cell.tcl >$$cell.log 2>&1) || { echo "gds: magic failed on $$cell (see $(BUILD)/layout/$$cell.log)"; exit 1; }; \
+	  test -s $(BUILD)/layout/$$cell.gds || { echo "gds: no $$cell.gds (see $(BUILD)/layout/$$cell.log)"; exit 1; }; \
+	  echo "gds: $(BUILD)/layout/$$cell.gds"; \
+	done
+
+# Pictures of the drawn cells for the datasheet
+png: gds
+	@for cell in $(DRAWN); do klayout -zz -rd cell=$$cell -r layout/png.py || exit 1; done
+
+# DRC, LVS and extraction of each drawn cell, then noise and AC with the core extracted
+layout: deps netlist gds
+	@for cell in $(DRAWN); do \
+	  echo "== drc, lvs and pex of $$cell"; signoff run signoff/$$cell.toml --only drc,lvs,pex || exit 1; \
+	done
+	@for bench in noise ac; do \
+	  echo "== $$bench on the extracted core"; signoff sim signoff/hesmar.toml $$bench || exit 1; \
 	done
 
 # Size the input pair from pfet_01v8 sweeps
@@ -36,21 +64,22 @@ size: deps
 	$(PYTHON) -m hesmar.sizing --run $(BUILD)/size
 
 # Run every bench at one corner, or at all of them
-typ: deps netlist
+typ: deps netlist gds
 	@for bench in $(BENCHES); do \
 	  echo "== $$bench at tt"; signoff sim signoff/hesmar.toml $$bench --corner tt || exit 1; \
 	done
 
-corners: deps netlist
+corners: deps netlist gds
 	@for bench in $(BENCHES); do \
 	  echo "== $$bench at every corner"; signoff sim signoff/hesmar.toml $$bench || exit 1; \
 	done
 
-mc: deps netlist
+mc: deps netlist gds
 	signoff sim signoff/hesmar.toml psrr --samples 20
+	signoff sim signoff/hesmar.toml release_mc --samples 20
 
 # Run the channel benches once at the crossings of the ranges
-crossings: deps netlist
+crossings: deps netlist gds
 	$(PYTHON) -m hesmar.crossings
 
 # Unit tests, then the whole sign-off on every configuration
@@ -59,14 +88,14 @@ test: unit signoff
 unit: deps
 	$(PYTHON) -m pytest -v tests
 
-signoff: netlist
+signoff: netlist gds
 	@status=0; for config in $(CONFIGS); do \
 	  echo "== signoff run $$config"; signoff run $$config || status=1; \
 	done; \
 	echo "== open items (signoff/pending)"; cat signoff/pending; exit $$status
 
 # Parts not built yet
-layout model ecg overload:
+model ecg overload:
 	@echo "make $@: not built yet (listed in signoff/pending)"; exit 1
 
 clean:

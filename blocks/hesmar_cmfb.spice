@@ -22,9 +22,4 @@ XML1 cmfb cmfb sl1 VDD sky130_fd_pr__pfet_01v8_lvt W=8 L=2 ; diode matched to th
 XRL1 VDD sl1 VSS sky130_fd_pr__res_high_po W=0.35 L=410 ; same degeneration as those units
 XML2 sum sum sl2 VDD sky130_fd_pr__pfet_01v8_lvt W=8 L=2 ; dummy diode, equal drain levels in both pairs
 XRL2 VDD sl2 VSS sky130_fd_pr__res_high_po W=0.35 L=410 ; as the cmfb diode
-* wire loads
-CWSUM sum VSS 3f ; wire load 30 um joining the sensing drains
-CWCMFB cmfb VSS 3f ; wire load 30 um joining the reference drains and the diode
-CWVBT vbt VSS 3f ; wire load 30 um of tail gate line
-CWIBIAS ibias VSS 3f ; wire load 30 um from the pin to the mirror
 .ends

@@ -1,0 +1,6 @@
+* Hesmar loop_dm with the OTA drawn
+.include ../../build/xschem_sub/hesmar_input.spice
+.include ../../build/xschem_sub/hesmar_cmfb.spice
+.include ../../build/xschem_sub/hesmar_bias.spice
+.include ../loop_dm.spice
+.end
