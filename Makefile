@@ -40,9 +40,10 @@ netlist: schematics
 gds:
 	@mkdir -p $(BUILD)/layout $(HOME)
 	@for cell in $(DRAWN); do \
-	  rm -f $(BUILD)/layout/$$cell.gds; \
-	  (cd $(BUILD)/layout && $(MAGIC) ../../layout/$$cell.tcl >$$cell.log 2>&1) || { echo "gds: magic failed on $$cell (see $(BUILD)/layout/$$cell.log)"; exit 1; }; \
-	  test -s $(BUILD)/layout/$$cell.gds || { echo "gds: no $$cell.gds (see $(BUILD)/layout/$$cell.log)"; exit 1; }; \
+	  rm -rf $(BUILD)/layout/$$cell.gds $(BUILD)/layout/$$cell; mkdir -p $(BUILD)/layout/$$cell; \
+	  (cd $(BUILD)/layout/$$cell && $(MAGIC) ../../../layout/$$cell.tcl >magic.log 2>&1) || { echo "gds: magic failed on $$cell (see $(BUILD)/layout/$$cell/magic.log)"; exit 1; }; \
+	  test -s $(BUILD)/layout/$$cell/$$cell.gds || { echo "gds: no $$cell.gds (see $(BUILD)/layout/$$cell/magic.log)"; exit 1; }; \
+	  cp $(BUILD)/layout/$$cell/$$cell.gds $(BUILD)/layout/$$cell.gds; \
 	  echo "gds: $(BUILD)/layout/$$cell.gds"; \
 	done
 
