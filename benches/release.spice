@@ -8,6 +8,9 @@
 .csparam hold_s={hold_s}
 .csparam stop_s={release_s+hold_s+50u}
 
+* gear integration, because trapezoidal steps ring on the floating gates
+.option method=gear
+
 * supplies and settle
 Vsupply supply 0 dc {vdd} pwl(0 0 10u {vdd})
 Vhalf half 0 dc {vdd/2} pwl(0 0 10u {vdd/2})

@@ -18,8 +18,8 @@ XMB1 sum outn sb1 VSS sky130_fd_pr__nfet_01v8_lvt W=8 L=1 ; senses outn
 XMB2 cmfb vcm sb2 VSS sky130_fd_pr__nfet_01v8_lvt W=8 L=1 ; reference side of the outn pair
 XRB sb1 sb2 VSS sky130_fd_pr__res_high_po W=0.35 L=400 ; degeneration, CM gain at 0.125 V swing stays 0.8 of small signal
 * summing loads
-XML1 cmfb cmfb sl1 VDD sky130_fd_pr__pfet_01v8_lvt W=8 L=2 ; diode matched to the steered top units of the OTA
+XML1 cmfb cmfb sl1 VDD sky130_fd_pr__pfet_01v8_lvt W=16 L=4 ; diode matched to the steered top units of the OTA
 XRL1 VDD sl1 VSS sky130_fd_pr__res_high_po W=0.35 L=410 ; same degeneration as those units
-XML2 sum sum sl2 VDD sky130_fd_pr__pfet_01v8_lvt W=8 L=2 ; dummy diode, equal drain levels in both pairs
+XML2 sum sum sl2 VDD sky130_fd_pr__pfet_01v8_lvt W=16 L=4 ; dummy diode, equal drain levels in both pairs
 XRL2 VDD sl2 VSS sky130_fd_pr__res_high_po W=0.35 L=410 ; as the cmfb diode
 .ends

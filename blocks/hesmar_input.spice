@@ -220,7 +220,7 @@ XMLN line settle VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=1 ; pulls the chain ga
 CLINE line VSS 20f ; wire load 200 um to both chains
 CSETTLE settle VSS 10f ; wire load 100 um to the line driver and equalizers
 * return equalizer
-XMRQ lsp settle lsn VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.5 ; ties both returns to one level while settling, so the release kick is the OTA offset only
+XMRQ lsp settle lsn VSS sky130_fd_pr__nfet_01v8 W=8 L=0.15 ; ties both returns to one level while settling, so the release kick is the OTA offset only; about 100 ohm, far below the followers' 1/gm
 * output equalizer
 XMEQ outp settle outn VSS sky130_fd_pr__nfet_01v8 W=4 L=0.5 ; shorts the outputs while settling, 2-5.5 kohm, so the follower loop gain stays far below 1
 .ends

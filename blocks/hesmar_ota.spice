@@ -1,22 +1,22 @@
 * Hesmar folded cascode OTA
 .subckt hesmar_ota inp inn outp outn lsp lsn cmfb ibias VDD VSS
 * input pair
-XMIP1 fn inp tail tail sky130_fd_pr__pfet_01v8 W=514.75 L=1 ; inp unit 1 of 8, make size: c_iss = Cin at 2 uA, L = 1 for the least K_F, bulk on the tail
-XMIP2 fn inp tail tail sky130_fd_pr__pfet_01v8 W=514.75 L=1 ; inp unit 2 of 8, make size: c_iss = Cin at 2 uA, L = 1 for the least K_F, bulk on the tail
-XMIP3 fn inp tail tail sky130_fd_pr__pfet_01v8 W=514.75 L=1 ; inp unit 3 of 8, make size: c_iss = Cin at 2 uA, L = 1 for the least K_F, bulk on the tail
-XMIP4 fn inp tail tail sky130_fd_pr__pfet_01v8 W=514.75 L=1 ; inp unit 4 of 8, make size: c_iss = Cin at 2 uA, L = 1 for the least K_F, bulk on the tail
-XMIP5 fn inp tail tail sky130_fd_pr__pfet_01v8 W=514.75 L=1 ; inp unit 5 of 8, make size: c_iss = Cin at 2 uA, L = 1 for the least K_F, bulk on the tail
-XMIP6 fn inp tail tail sky130_fd_pr__pfet_01v8 W=514.75 L=1 ; inp unit 6 of 8, make size: c_iss = Cin at 2 uA, L = 1 for the least K_F, bulk on the tail
-XMIP7 fn inp tail tail sky130_fd_pr__pfet_01v8 W=514.75 L=1 ; inp unit 7 of 8, make size: c_iss = Cin at 2 uA, L = 1 for the least K_F, bulk on the tail
-XMIP8 fn inp tail tail sky130_fd_pr__pfet_01v8 W=514.75 L=1 ; inp unit 8 of 8, make size: c_iss = Cin at 2 uA, L = 1 for the least K_F, bulk on the tail
-XMIN1 fp inn tail tail sky130_fd_pr__pfet_01v8 W=514.75 L=1 ; inn unit 1 of 8, make size: c_iss = Cin at 2 uA, L = 1 for the least K_F, bulk on the tail
-XMIN2 fp inn tail tail sky130_fd_pr__pfet_01v8 W=514.75 L=1 ; inn unit 2 of 8, make size: c_iss = Cin at 2 uA, L = 1 for the least K_F, bulk on the tail
-XMIN3 fp inn tail tail sky130_fd_pr__pfet_01v8 W=514.75 L=1 ; inn unit 3 of 8, make size: c_iss = Cin at 2 uA, L = 1 for the least K_F, bulk on the tail
-XMIN4 fp inn tail tail sky130_fd_pr__pfet_01v8 W=514.75 L=1 ; inn unit 4 of 8, make size: c_iss = Cin at 2 uA, L = 1 for the least K_F, bulk on the tail
-XMIN5 fp inn tail tail sky130_fd_pr__pfet_01v8 W=514.75 L=1 ; inn unit 5 of 8, make size: c_iss = Cin at 2 uA, L = 1 for the least K_F, bulk on the tail
-XMIN6 fp inn tail tail sky130_fd_pr__pfet_01v8 W=514.75 L=1 ; inn unit 6 of 8, make size: c_iss = Cin at 2 uA, L = 1 for the least K_F, bulk on the tail
-XMIN7 fp inn tail tail sky130_fd_pr__pfet_01v8 W=514.75 L=1 ; inn unit 7 of 8, make size: c_iss = Cin at 2 uA, L = 1 for the least K_F, bulk on the tail
-XMIN8 fp inn tail tail sky130_fd_pr__pfet_01v8 W=514.75 L=1 ; inn unit 8 of 8, make size: c_iss = Cin at 2 uA, L = 1 for the least K_F, bulk on the tail
+XMIP1 fn inp tail tail sky130_fd_pr__pfet_01v8 W=450 L=1 ; inp unit 1 of 8, c_iss = Cin at 2 uA with the drawn wiring (make size gives 514.75 for the bare device), L = 1 for the least K_F, bulk on the tail
+XMIP2 fn inp tail tail sky130_fd_pr__pfet_01v8 W=450 L=1 ; inp unit 2 of 8, c_iss = Cin at 2 uA with the drawn wiring (make size gives 514.75 for the bare device), L = 1 for the least K_F, bulk on the tail
+XMIP3 fn inp tail tail sky130_fd_pr__pfet_01v8 W=450 L=1 ; inp unit 3 of 8, c_iss = Cin at 2 uA with the drawn wiring (make size gives 514.75 for the bare device), L = 1 for the least K_F, bulk on the tail
+XMIP4 fn inp tail tail sky130_fd_pr__pfet_01v8 W=450 L=1 ; inp unit 4 of 8, c_iss = Cin at 2 uA with the drawn wiring (make size gives 514.75 for the bare device), L = 1 for the least K_F, bulk on the tail
+XMIP5 fn inp tail tail sky130_fd_pr__pfet_01v8 W=450 L=1 ; inp unit 5 of 8, c_iss = Cin at 2 uA with the drawn wiring (make size gives 514.75 for the bare device), L = 1 for the least K_F, bulk on the tail
+XMIP6 fn inp tail tail sky130_fd_pr__pfet_01v8 W=450 L=1 ; inp unit 6 of 8, c_iss = Cin at 2 uA with the drawn wiring (make size gives 514.75 for the bare device), L = 1 for the least K_F, bulk on the tail
+XMIP7 fn inp tail tail sky130_fd_pr__pfet_01v8 W=450 L=1 ; inp unit 7 of 8, c_iss = Cin at 2 uA with the drawn wiring (make size gives 514.75 for the bare device), L = 1 for the least K_F, bulk on the tail
+XMIP8 fn inp tail tail sky130_fd_pr__pfet_01v8 W=450 L=1 ; inp unit 8 of 8, c_iss = Cin at 2 uA with the drawn wiring (make size gives 514.75 for the bare device), L = 1 for the least K_F, bulk on the tail
+XMIN1 fp inn tail tail sky130_fd_pr__pfet_01v8 W=450 L=1 ; inn unit 1 of 8, c_iss = Cin at 2 uA with the drawn wiring (make size gives 514.75 for the bare device), L = 1 for the least K_F, bulk on the tail
+XMIN2 fp inn tail tail sky130_fd_pr__pfet_01v8 W=450 L=1 ; inn unit 2 of 8, c_iss = Cin at 2 uA with the drawn wiring (make size gives 514.75 for the bare device), L = 1 for the least K_F, bulk on the tail
+XMIN3 fp inn tail tail sky130_fd_pr__pfet_01v8 W=450 L=1 ; inn unit 3 of 8, c_iss = Cin at 2 uA with the drawn wiring (make size gives 514.75 for the bare device), L = 1 for the least K_F, bulk on the tail
+XMIN4 fp inn tail tail sky130_fd_pr__pfet_01v8 W=450 L=1 ; inn unit 4 of 8, c_iss = Cin at 2 uA with the drawn wiring (make size gives 514.75 for the bare device), L = 1 for the least K_F, bulk on the tail
+XMIN5 fp inn tail tail sky130_fd_pr__pfet_01v8 W=450 L=1 ; inn unit 5 of 8, c_iss = Cin at 2 uA with the drawn wiring (make size gives 514.75 for the bare device), L = 1 for the least K_F, bulk on the tail
+XMIN6 fp inn tail tail sky130_fd_pr__pfet_01v8 W=450 L=1 ; inn unit 6 of 8, c_iss = Cin at 2 uA with the drawn wiring (make size gives 514.75 for the bare device), L = 1 for the least K_F, bulk on the tail
+XMIN7 fp inn tail tail sky130_fd_pr__pfet_01v8 W=450 L=1 ; inn unit 7 of 8, c_iss = Cin at 2 uA with the drawn wiring (make size gives 514.75 for the bare device), L = 1 for the least K_F, bulk on the tail
+XMIN8 fp inn tail tail sky130_fd_pr__pfet_01v8 W=450 L=1 ; inn unit 8 of 8, c_iss = Cin at 2 uA with the drawn wiring (make size gives 514.75 for the bare device), L = 1 for the least K_F, bulk on the tail
 * bias reference
 XMR1 ibias ibias VDD VDD sky130_fd_pr__pfet_01v8 W=5 L=4 ; pin diode unit 1 of 2, 0.25 uA each
 XMR2 ibias ibias VDD VDD sky130_fd_pr__pfet_01v8 W=5 L=4 ; pin diode unit 2 of 2, 0.25 uA each
@@ -73,7 +73,7 @@ XMK3 vbpc vbf VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=4 ; PMOS cascode stack sink 
 XMK4 vbpc vbf VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=4 ; PMOS cascode stack sink unit 4 of 5
 XMK5 vbpc vbf VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=4 ; PMOS cascode stack sink unit 5 of 5
 * top source bias
-XMD3 vbp vbp sbp VDD sky130_fd_pr__pfet_01v8_lvt W=8 L=2 ; diode of the fixed top unit, 0.5 uA
+XMD3 vbp vbp sbp VDD sky130_fd_pr__pfet_01v8_lvt W=16 L=4 ; diode of the fixed top unit, 0.5 uA
 XRD3 VDD sbp VSS sky130_fd_pr__res_high_po W=0.35 L=410 ; same degeneration as the top units
 * PMOS cascode bias
 XRD41 VDD pb1 VSS sky130_fd_pr__res_high_po W=0.35 L=410 ; segment 1 of 4, puts the top nodes 0.2 V below the top resistors
@@ -115,27 +115,27 @@ XMPN2 outn vbpc tn VDD sky130_fd_pr__pfet_01v8_lvt W=1 L=4 ; L=4 for cascode gai
 XMPN3 outn vbpc tn VDD sky130_fd_pr__pfet_01v8_lvt W=1 L=4 ; L=4 for cascode gain, cascode unit 3 of 4, 0.25 uA each
 XMPN4 outn vbpc tn VDD sky130_fd_pr__pfet_01v8_lvt W=1 L=4 ; L=4 for cascode gain, cascode unit 4 of 4, 0.25 uA each
 * top sources
-XMUP tp vbp sup VDD sky130_fd_pr__pfet_01v8_lvt W=8 L=2 ; fixed half of the top current, 0.5 uA
+XMUP tp vbp sup VDD sky130_fd_pr__pfet_01v8_lvt W=16 L=4 ; fixed half of the top current, 0.5 uA, 64 um2 so its mismatch stays below the input pair's
 XRUP VDD sup VSS sky130_fd_pr__res_high_po W=0.35 L=410 ; top degeneration, 0.2 V
-XMVP tp cmfb svp VDD sky130_fd_pr__pfet_01v8_lvt W=8 L=2 ; steered half, mirrors the common mode amplifier diode
+XMVP tp cmfb svp VDD sky130_fd_pr__pfet_01v8_lvt W=16 L=4 ; steered half, mirrors the common mode amplifier diode
 XRVP VDD svp VSS sky130_fd_pr__res_high_po W=0.35 L=410 ; top degeneration, 0.2 V
-XMUN tn vbp sun VDD sky130_fd_pr__pfet_01v8_lvt W=8 L=2 ; fixed half of the top current, 0.5 uA
+XMUN tn vbp sun VDD sky130_fd_pr__pfet_01v8_lvt W=16 L=4 ; fixed half of the top current, 0.5 uA
 XRUN VDD sun VSS sky130_fd_pr__res_high_po W=0.35 L=410 ; top degeneration, 0.2 V
-XMVN tn cmfb svn VDD sky130_fd_pr__pfet_01v8_lvt W=8 L=2 ; steered half, mirrors the common mode amplifier diode
+XMVN tn cmfb svn VDD sky130_fd_pr__pfet_01v8_lvt W=16 L=4 ; steered half, mirrors the common mode amplifier diode
 XRVN VDD svn VSS sky130_fd_pr__res_high_po W=0.35 L=410 ; top degeneration, 0.2 V
 * level shift followers
 XML1 VDD outp lsp VSS sky130_fd_pr__nfet_01v8_lvt W=20 L=1 ; follower of outp, lvt so the chain sits high enough to turn on in settle, VGS 0.47 V at ss, 0 C
 XML2 VDD outn lsn VSS sky130_fd_pr__nfet_01v8_lvt W=20 L=1 ; follower of outn
-XMLP1 lsp vbf VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=4 ; follower sink unit 1 of 10, 0.5 uA pulls a 20 pF gate down 0.4 V within 20 us of settle
-XMLP2 lsp vbf VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=4 ; follower sink unit 2 of 10, 0.5 uA pulls a 20 pF gate down 0.4 V within 20 us of settle
-XMLP3 lsp vbf VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=4 ; follower sink unit 3 of 10, 0.5 uA pulls a 20 pF gate down 0.4 V within 20 us of settle
-XMLP4 lsp vbf VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=4 ; follower sink unit 4 of 10, 0.5 uA pulls a 20 pF gate down 0.4 V within 20 us of settle
-XMLP5 lsp vbf VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=4 ; follower sink unit 5 of 10, 0.5 uA pulls a 20 pF gate down 0.4 V within 20 us of settle
-XMLP6 lsp vbf VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=4 ; follower sink unit 6 of 10, 0.5 uA pulls a 20 pF gate down 0.4 V within 20 us of settle
-XMLP7 lsp vbf VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=4 ; follower sink unit 7 of 10, 0.5 uA pulls a 20 pF gate down 0.4 V within 20 us of settle
-XMLP8 lsp vbf VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=4 ; follower sink unit 8 of 10, 0.5 uA pulls a 20 pF gate down 0.4 V within 20 us of settle
-XMLP9 lsp vbf VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=4 ; follower sink unit 9 of 10, 0.5 uA pulls a 20 pF gate down 0.4 V within 20 us of settle
-XMLP10 lsp vbf VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=4 ; follower sink unit 10 of 10, 0.5 uA pulls a 20 pF gate down 0.4 V within 20 us of settle
+XMLP1 lsp vbf VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=4 ; follower sink unit 1 of 10, 0.5 uA keeps the follower far stiffer than the pseudo-resistor when on
+XMLP2 lsp vbf VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=4 ; follower sink unit 2 of 10, 0.5 uA keeps the follower far stiffer than the pseudo-resistor when on
+XMLP3 lsp vbf VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=4 ; follower sink unit 3 of 10, 0.5 uA keeps the follower far stiffer than the pseudo-resistor when on
+XMLP4 lsp vbf VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=4 ; follower sink unit 4 of 10, 0.5 uA keeps the follower far stiffer than the pseudo-resistor when on
+XMLP5 lsp vbf VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=4 ; follower sink unit 5 of 10, 0.5 uA keeps the follower far stiffer than the pseudo-resistor when on
+XMLP6 lsp vbf VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=4 ; follower sink unit 6 of 10, 0.5 uA keeps the follower far stiffer than the pseudo-resistor when on
+XMLP7 lsp vbf VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=4 ; follower sink unit 7 of 10, 0.5 uA keeps the follower far stiffer than the pseudo-resistor when on
+XMLP8 lsp vbf VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=4 ; follower sink unit 8 of 10, 0.5 uA keeps the follower far stiffer than the pseudo-resistor when on
+XMLP9 lsp vbf VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=4 ; follower sink unit 9 of 10, 0.5 uA keeps the follower far stiffer than the pseudo-resistor when on
+XMLP10 lsp vbf VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=4 ; follower sink unit 10 of 10, 0.5 uA keeps the follower far stiffer than the pseudo-resistor when on
 XMLN1 lsn vbf VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=4 ; follower sink unit 1 of 10
 XMLN2 lsn vbf VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=4 ; follower sink unit 2 of 10
 XMLN3 lsn vbf VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=4 ; follower sink unit 3 of 10

@@ -1,7 +1,7 @@
 Hesmar design review
 ====================
 
-The plan was reviewed twice before design work, and the design itself raised one more finding while the input network was simulated. The table keeps each finding with its failing case, its severity, the fix or the reason for none, and the test or run that covers it in this project. A run named as ``signoff sim BENCH`` is ``signoff sim signoff/hesmar.toml BENCH`` on the schematic netlists. Where the covering test belongs to a part that is not built yet, the row says so, and the part stands in ``signoff/pending``.
+The plan was reviewed twice before design work, the design raised more findings while it was simulated, and the landed first channel was reviewed once more, followed by a review of the settle path adopted after it. The table keeps each finding with its failing case, its severity, the fix or the reason for none, and the test or run that covers it in this project. A run named as ``signoff sim BENCH`` is ``signoff sim signoff/hesmar.toml BENCH`` on the schematic netlists. Where the covering test belongs to a part that is not built yet, the row says so, and the part stands in ``signoff/pending``.
 
 First review of the plan
 ------------------------
@@ -111,3 +111,85 @@ Found during design
      - high
      - gmin 1e-14 in ``[spice] options`` (finding 2 of the first review); the ``startup`` measure refuses a dead live state.
      - Every row at ss_cold; failure note "Operating point fails at ss_cold with the junction chain" and its attempt record.
+
+Review of the first channel
+---------------------------
+
+The landed channel was read (leaf netlists, benches, measures, records) and run: ``.ci/run`` on a clean clone, ``make size``, the ``noise`` bench at ff_hot with a per-device summary, the ``startup`` bench at ss_cold, and a settle-and-release transient at tt with 10 fixed-seed mismatch samples.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 9
+     - Noise at ff_hot is 6.35 uVrms against 6. The settle switch's minimum n+ junction on each gate conducts about 1.9 pS at 70 C and gives most of the 5.27 uVrms junction estimate, and the chain's well diodes give about 2.6 uVrms of the 3.47 uVrms that ``.noise`` sees.
+     - high
+     - No switch diffusion and no floating well on a gate. The pseudo-resistor is its own settle switch: one pfet_01v8_lvt per side (W 0.42, L 0.35 um), drain on the gate, source and n-well on the return, gate on a line at VDD while settle is low and at VSS while it is high. The review proposed a chain of eight such devices; that chain drooped 0.46 to 0.51 V below its return (failure note "Switched pseudo-resistor chain droops below its return"), so one device with its well on the return was adopted and reviewed (next section). Noise at ff_hot is now about 3 uVrms. Part of the gain rests on the kit's lvt p+ junction model.
+     - Row ``noise`` at every corner; attempt record "Input noise at ff_hot", attempt 3, with the per-device summary at ff_hot.
+   * - 10
+     - The settle switches' floating isolated p-well has no p-well to deep n-well diode in the netlist.
+     - high
+     - No isolated p-well is left in the design. The n-well of each pseudo-resistor is tied to its return and carries the kit's n-well diode.
+     - Rows ``noise`` and ``f_low`` at ff_hot; ``ac`` prints the gate DC error (below 0.2 mV at every corner).
+   * - 11
+     - Releasing settle kicks the outputs by about 200 times the followers' VGS mismatch, -0.52 to +0.46 V over 10 samples.
+     - high
+     - The return equalizer XMRQ (W 8, L 0.15 um) shorts lsp to lsn while settle is high. The remaining kick is the OTA's own offset times about 200, so the sink resistors, top sources and the common-mode amplifier's loads were resized for matching.
+     - Rows ``release_kick`` (20 samples at tt), ``release_kick_corners`` and ``gate_settle`` (every corner, no mismatch); attempt record "Release kick"; failure note "Release kick over the range with mismatch".
+   * - 12
+     - With the chain as the switch the settling time depends on its level and on mismatch, and the ``startup`` bench's gate error at 1 ms moved with the electrode's 47 ms RC.
+     - high
+     - The minimum settle pulse is 2 ms, from ``release_mc`` at ss_cold with 20 samples (gates within 1 mV of their returns by 586 us at worst, extracted core). ``startup`` holds settle for 2 ms and measures the bias and the supply current only. The gate error is measured by ``release`` at the end of the settle pulse, which is where it says what settle achieved.
+     - Rows ``gate_settle`` and ``release_kick_corners``; ``signoff sim signoff/hesmar.toml release_mc --samples 20 --corner ss_cold``, recorded in the README.
+   * - 13
+     - The leaf schematics are a generated grid of devices with a label on every pin.
+     - medium
+     - Not done yet: the leaf cells are still written from ``blocks/`` by ``hesmar/schematic.py``.
+     - Pending item ``readable_schematics``.
+
+Review of the adopted settle path
+---------------------------------
+
+The settle path above (one switched pfet_01v8_lvt per side with its well on the return, the line driver, the return and output equalizers) was given with the specification and the netlists to one reviewer who had no part in it and tried to break it by hand and with ngspice runs of its own (start-up, settle and release at ss_cold and ff_hot, a 300 mV electrode step, leakage, f_low and noise at 70 C, mismatch, supply ripple through the line, charge injection at the settle edges).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R1
+     - Release kick with mismatch: over 10 seeds σ 72 mV (tt), 60 mV (ss_cold), 83 mV (ff_hot), worst 158 mV, one output outside ±0.125 V.
+     - high
+     - Offset sources resized (finding 11). A two-step release that keeps the pseudo-resistors on after the equalizers open stores the offset, but its middle state has about 9° of margin and was not adopted (attempt record "Release kick", attempt 2).
+     - Rows ``release_kick`` and ``release_kick_corners``.
+   * - R2
+     - A 150 us settle pulse leaves a gate 21 mV from its return at ss_cold with mismatch, and the outputs rail. After power-up the gates need 731 us at worst of 10 seeds, after a 300 mV electrode step 1385 us.
+     - high
+     - The minimum settle pulse is 2 ms. The ``startup`` and ``release`` benches hold settle for 2 ms, and ``release`` fails when a gate is more than 1 mV from its return at the release.
+     - Row ``gate_settle``; the settle pulse after an electrode step is to be measured by ``make overload`` (pending item ``make_overload``).
+   * - R3
+     - The electrode's own 47 ms recovery is not covered by the settle pulse. After power-up and a 1 ms release the output drifts to -120 mV by 200 ms at tt without mismatch, because the charge that Cin drew through the electrode leaves 4.7 nF charged.
+     - medium
+     - Documented: where the electrode's recovery must not reach the output, settle is held for 250 ms (five electrode time constants) after power-up or an electrode step; the reviewer's run with a 250 ms hold left -0.6 mV at 150 ms. The 2 ms minimum covers the channel's own nodes.
+     - README, section on the settle input; ``make overload`` (pending) is to record the step case.
+   * - R4
+     - The corner recipe given to the reviewer kept parameters_fet_tt at the other corners.
+     - low
+     - None needed in the project: ``signoff`` writes every corner's header itself.
+     - Every bench run at ss_cold and ff_hot.
+   * - R5
+     - Trapezoidal integration rings on the floating gates with settle high (±0.15 mV step to step), too coarse for a 1 mV criterion.
+     - low
+     - The ``release`` bench sets gear integration.
+     - Row ``gate_settle``.
+
+Found sound by that review: the device turns on at the lowest return (0.34 V at ss, 0 C, 1.62 V, weak inversion, 0.17 uS); it is off with the line at VDD (below 1e-20 S); f_low is at most 0.45 Hz; noise at 70 C is within 6 uVrms; the line adds under 0.05% to the gates' common-mode ripple and PSRR stays above 90 dB; charge injection at the settle edges is common mode, under 5 uV differential at the gates; tail VSD is at least 0.456 V in steady state at ss_cold over 10 seeds; the bias starts with settle high; the return equalizer removes the followers' mismatch from the kick; supply current is 9.9 to 15.2 uA. The kit's models have no GIDL and no gate tunnelling for these devices, so neither could be shown or ruled out by simulation.

@@ -8,7 +8,7 @@
 # Device sizes (um)
 set sense_w 8 ; set sense_l 1      ;# MA1 MA2 MB1 MB2
 set tail_w 4 ; set tail_l 2        ;# MTA1 MTA2 MTB1 MTB2 MD1
-set load_w 8 ; set load_l 2        ;# ML1 ML2
+set load_w 16 ; set load_l 4       ;# ML1 ML2
 set mir_w 5 ; set mir_l 4          ;# MR1 MR2 MQ1
 set ra_len 400                     ;# RA RB
 set rl_len 410                     ;# RL1 RL2
@@ -276,7 +276,8 @@ via1 $x_c $yp_l
 set x_s [expr {$X(ML2) + $ph - 0.4}]
 drop $x_s $yp_l $TR(sum)
 foreach {d s n} {ML1 L sl1 ML2 R sl2} { drop [sd $d $s $ll] [expr {$sh_l - 0.25}] $TR($n) }
-set x_vl [expr {[rx1 L] - 0.7}]
+# VDD down from the middle of the right dummy, clear of its plate edge
+set x_vl $X(DL2)
 drop $x_vl [ry1 L] $TR(VDD)
 
 # Mirror row wiring
@@ -320,7 +321,7 @@ m3h $TR(outp) $x_p $X(MA1)
 m3h $TR(vcm) $x_p $xc
 m3h $TR(outn) $x_p $X(MB1)
 m3h $TR(cmfb) $x_p [sd MB2 R $ls]
-m3h $TR(sum) [sd MA1 R $ls] [sd MB1 L $ls]
+m3h $TR(sum) [sd MA1 R $ls] [expr {max([sd MB1 L $ls], $x_s)}]
 m3h $TR(sl1) [sd ML1 L $ll] $x_rl11
 m3h $TR(sl2) [sd ML2 R $ll] $x_rl20
 m3h $TR(VDD) [rx0 M] $x_rl21

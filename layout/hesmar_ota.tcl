@@ -33,12 +33,12 @@ set g_rh 4.16          ;# resistor: box height over l
 set g_rp {0.03 2.135}  ;# resistor: contact pad from the box end
 
 # Device sizes
-set pair_w 20.59 ; set pair_l 1 ; set pair_nf 25 ;# 514.75 um a unit
+set pair_w 18 ; set pair_l 1 ; set pair_nf 25    ;# 450 um a unit
 set dpair_nf 2                                   ;# pair dummies
 set sink_w 8 ; set sink_l 16
 set bias_w 1 ; set bias_l 4
 set mir_w 5 ; set mir_l 4
-set top_w 4 ; set top_l 2                        ;# 8 um as two fingers
+set top_w 8 ; set top_l 4                        ;# 16 um as two fingers
 set fol_w 5 ; set fol_l 1                        ;# 20 um as four fingers
 
 # Resistor segments: name, width, segments, segment length, first and last net

@@ -1,15 +1,16 @@
 # Hesmar
 
-Hesmar is a capacitively coupled biopotential front-end channel (ECG/EEG) in SKY130 for a wearable patch SoC. Each electrode lead reaches the channel through a 10 pF MIM input capacitor, and a 100 fF feedback capacitor sets a gain of 100 (40 dB). A fully differential folded-cascode OTA with a weak-inversion pfet_01v8 input pair closes the loop, a continuous-time differential-difference amplifier holds the output common mode at VCM, and a beta-multiplier reference biases both. Chains of pfet_01v8 junctions set the DC level of the OTA gates and the low corner. The input pair is sized by the capacitive-source noise match: each input device's c_iss equals its source capacitance Cin.
+Hesmar is a capacitively coupled biopotential front-end channel (ECG/EEG) in SKY130 for a wearable patch SoC. Each electrode lead reaches the channel through a 10 pF MIM input capacitor, and a 100 fF feedback capacitor sets a gain of 100 (40 dB). A fully differential folded-cascode OTA with a weak-inversion pfet_01v8 input pair closes the loop, a continuous-time differential-difference amplifier holds the output common mode at VCM, and a beta-multiplier reference biases both. Each gate returns to a level-shifted copy of the opposite output through a pseudo-resistor, one pfet_01v8_lvt whose off-state junction sets the low corner and which is switched on to settle the gates. The input pair is sized by the capacitive-source noise match: each input device's c_iss, with its drawn wiring, equals its source capacitance Cin.
 
 ```
  lead p -[electrode]- inp --||Cin--+-- gp ----> +------------+ outp --+---> outp   10 pF
                     outn --||Cf----+            | hesmar_ota | outn --+---> outn   10 pF
-       lsn --[pfet junction chain]-+            | folded     |
-       lsn --[settle switch]-------+            | cascode    | lsp, lsn: outp, outn
- lead n -[electrode]- inn --||Cin--+-- gn ----> |            | minus one NMOS VGS
+    lsn --[pfet_01v8_lvt, well on lsn]--+       | folded     |
+            gate = line (VDD, or VSS    |       | cascode    | lsp, lsn: outp, outn
+            while settle is high)       +       |            | minus one lvt NMOS VGS
+ lead n -[electrode]- inn --||Cin--+-- gn ----> |            |
           (gn mirrors gp with outp, lsp)        +------------+
-        outp --[settle equalizer]-- outn          ^ cmfb   ^ ibias
+        outp --[settle]-- outn, lsp --[settle]-- lsn   ^ cmfb   ^ ibias
                         (hesmar_input)            |        |
                  outp, outn, vcm --> hesmar_cmfb (DDA)     |
                                           ^ ibias          |
@@ -18,37 +19,69 @@ Hesmar is a capacitively coupled biopotential front-end channel (ECG/EEG) in SKY
 
 ## Results
 
-Every figure below comes from `signoff run signoff/hesmar.toml` on the schematic netlists (no block is drawn yet), at the corners of the specification: tt (tt, 1.80 V, 27 C), ss_cold (ss, 1.62 V, 0 C, res and cap high) and ff_hot (ff, 1.98 V, 70 C, res and cap low). Mismatch rows use 20 fixed-seed samples at tt.
+Every figure below comes from `signoff run signoff/hesmar.toml` at this commit, with the OTA and the common-mode amplifier extracted from their layouts (Magic, capacitance only) and the input network and bias simulated as schematics with estimated wire loads. That is the source named "extracted core". The corners are those of the specification: tt (tt, 1.80 V, 27 C), ss_cold (ss, 1.62 V, 0 C, res and cap high) and ff_hot (ff, 1.98 V, 70 C, res and cap low). Mismatch rows use 20 fixed-seed samples at tt.
 
-| Row | Limit | tt | ss_cold | ff_hot |
-|---|---|---|---|---|
-| Midband gain at 10 Hz, ±300 mV electrode offset | 40 ±1 dB | 39.84 dB | 39.85 dB | 40.03 dB |
-| Input noise, 1 to 150 Hz, electrode included | ≤ 6 uVrms | 2.37 uVrms | 2.07 uVrms | 6.35 uVrms, unmet |
-| Input noise at typical (stretch) | ≤ 3 uVrms | 2.37 uVrms | | |
-| Low -3 dB corner | ≤ 1 Hz | 0.0025 Hz | 0.0007 Hz | 0.40 Hz |
-| Differential-loop phase margin | ≥ 55 deg | 90.7 deg | 90.6 deg | 90.9 deg |
-| CMFB-loop phase margin | ≥ 55 deg | 88.8 deg | 88.9 deg | 88.8 deg |
-| Input-referred PSRR at 100 Hz, worst of 20 samples | ≥ 70 dB | 83.6 dB | | |
-| Supply to differential output at 1 MHz, worst of 20 (stretch) | ≥ 40 dB | 58.7 dB | | |
-| Bias settling to 1% after a 10 us ramp | ≤ 100 us | 48 us | 65 us | 34 us |
-| Supply current | ≤ 20 uA | 11.9 uA | | |
-| Gain of the 10 Hz fundamental in transient | 40 ±1 dB | 39.84 dB | 39.85 dB | 40.02 dB |
-| Model noise against transistors | ≤ 15% | not built | | |
+| Row | Limit | tt | ss_cold | ff_hot | Source |
+|---|---|---|---|---|---|
+| Midband gain at 10 Hz, ±300 mV electrode offset | 40 ±1 dB | 39.79 dB | 39.80 dB | 39.74 dB | extracted core |
+| Input noise, 1 to 150 Hz, electrode included | ≤ 6 uVrms | 2.16 uVrms | 2.04 uVrms | 3.06 uVrms | extracted core |
+| Input noise at typical (stretch) | ≤ 3 uVrms | 2.16 uVrms | | | extracted core |
+| Low -3 dB corner | ≤ 1 Hz | 0.0052 Hz | 0.0012 Hz | 0.46 Hz | extracted core |
+| Differential-loop phase margin | ≥ 55 deg | 91.1 deg | 91.0 deg | 91.4 deg | extracted core |
+| CMFB-loop phase margin | ≥ 55 deg | 86.2 deg | 86.2 deg | 86.2 deg | extracted core |
+| Input-referred PSRR at 100 Hz, worst of 20 samples | ≥ 70 dB | 94.4 dB | | | extracted core, 20 samples |
+| Supply to differential output at 1 MHz, worst of 20 (stretch) | ≥ 40 dB | 56.8 dB | | | extracted core, 20 samples |
+| Bias settling to 1% after a 10 us ramp | ≤ 100 us | 31 us | 43 us | 27 us | extracted core |
+| Supply current | ≤ 20 uA | 11.9 uA | | | extracted core |
+| Gain of the 10 Hz fundamental in transient | 40 ±1 dB | 39.79 dB | 39.80 dB | 39.72 dB | extracted core |
+| Model noise against transistors | ≤ 15% | not built | | | |
 
-The project adds two rows of its own. With settle high, the peak loop gain through the level-shift followers is -19.6 dB (tt), -10.8 dB (ss_cold) and -23.0 dB (ff_hot), against a limit of -6 dB. Each input device's c_iss at its operating point is 10.76 pF at tt, against 9 to 11 pF.
+The project adds rows of its own, held by the same run:
 
-The noise row is missed at ff_hot, and it stands in `signoff/pending`. ngspice's `.noise` gives 3.54 uVrms there, and the junctions on the gate nodes, which ngspice gives no noise, add 5.27 uVrms. The `noise` bench estimates that part as 4kT·Re(Y) of the gate admittance over the band. At 70 C the settle switch's minimum junction on each gate conducts about 2 pS and dominates it, against 0.27 pS for the pseudo-resistor chain. The attempts are recorded in `doc/attempts/`. The rows marked "extracted core" in the specification (gain, noise and both phase margins) are judged on the schematic only, because the OTA and CMFB are not drawn yet.
+| Row | Limit | tt | ss_cold | ff_hot | Source |
+|---|---|---|---|---|---|
+| Differential output 1 ms after release, worst of 20 samples | ±100 mV | -79 mV | | | extracted core, 20 samples |
+| The same without mismatch | ±100 mV | -2.4 mV | -3.0 mV | -2.0 mV | extracted core |
+| Gate DC error at the end of a 2 ms settle pulse | ±1 mV | 0.00004 mV | 0.0014 mV | 0.00001 mV | extracted core |
+| Peak loop gain through the followers with settle high | ≤ -6 dB | -63.6 dB | -47.9 dB | -70.3 dB | extracted core |
+| c_iss of each input device at its operating point | 9 to 11 pF | 10.50 pF | | | extracted core |
 
-The whole `signoff run` took 12 s on 8 cores of this machine, and `.ci/run` takes about a minute with the unit tests.
+The drawn cells pass `signoff run signoff/hesmar_ota.toml` and `signoff run signoff/hesmar_cmfb.toml` (SIGNOFF PASS), which check DRC in the kit's KLayout deck and in Magic's full rules, LVS with netgen, and one phase-margin row each on the channel with that cell extracted:
+
+| Cell | Size | DRC | LVS | Extracted wiring | Row |
+|---|---|---|---|---|---|
+| hesmar_ota | 53697 um2 | 0 errors | 132 devices match | 5.18 pF | pm_dm 91.0 deg at worst |
+| hesmar_cmfb | 3053 um2 | 0 errors | 18 devices match | 0.26 pF | pm_cm 86.2 deg at worst |
+
+Most of the OTA's wiring figure is the input pair's n-well to substrate (about 1.7 pF on `tail`) and the pair's own source and drain stripes beside its gates.
+
+`signoff run signoff/hesmar.toml` ends in SIGNOFF OPEN, and its only failing row is `model_noise`, because the Verilog-A model is not built. The three configurations took 1 min 50 s together on 8 cores of this machine.
+
+## Status
+
+| Stage | State |
+|---|---|
+| Leaf schematics | done, generated from the device lists in `blocks/` (readable schematics open) |
+| Schematic simulation, every corner and 20 mismatch samples | done |
+| Crossing runs | done, record "Crossing runs" in `doc/checks/` |
+| Layout of the OTA and common-mode amplifier | done |
+| DRC and LVS | done, zero errors and a match |
+| Extracted simulation | done, the results above |
+| Layout of the input network and bias | not planned for the first release |
+| Verilog-A model, `make ecg`, `make overload` | not built |
+| Datasheet | not written |
+| Planted faults | layout fault done; the two circuit faults not built |
+
+`signoff/pending` has the detail.
 
 ## Getting started
 
-The project needs the tools of this machine image: ngspice 45, xschem, Python 3.11 with NumPy, SKY130 under `$PDK_ROOT`, and `signoff`, the sign-off command installed on the machine. `signoff` judges the benches against the locked rows. Only its last line SIGNOFF PASS means signed off, and SIGNOFF OPEN means every failure is in `signoff/pending`.
+The project needs the tools of this machine image: ngspice 45, xschem, Magic, netgen, KLayout, Python 3.11 with NumPy, SKY130 under `$PDK_ROOT`, and `signoff`, the sign-off command installed on the machine. `signoff` judges the benches against the locked rows. Only its last line SIGNOFF PASS means signed off, and SIGNOFF OPEN means every failure is in `signoff/pending`.
 
 Two commands set up and run everything on a fresh machine:
 
 ```
-make typ     # netlist the schematics and run every bench at tt
+make typ     # netlist the schematics, draw the core and run every bench at tt
 make test    # unit tests, then signoff run on every configuration in signoff/
 ```
 
@@ -59,13 +92,15 @@ Both install the Python packages of `requirements.txt` first. `.ci/run` runs `ma
 | Target | Does |
 |---|---|
 | `make size` | sweeps pfet_01v8, fits gm, f_T, c_iss and K_F, and prints W, L, I_D, the gm window and VSG at ss and 0 C, or SHOW STOPPER |
-| `make netlist` | writes the xschem schematics from the device lists in `blocks/` and netlists them into `build/xschem/` |
+| `make netlist` | writes the xschem schematics from the device lists in `blocks/` and netlists them into `build/xschem/`, and again as subcircuits into `build/xschem_sub/` for the decks of the drawn cells |
+| `make gds` | draws the OTA and common-mode amplifier with one Magic script each into `build/layout/` |
+| `make layout` | `make gds`, then DRC, LVS and extraction of both cells, then `.noise` and AC of the channel with the core extracted |
+| `make png` | the pictures of the drawn cells in `doc/layout/` |
 | `make typ` | runs every bench at tt with `signoff sim` |
 | `make corners` | runs every bench at every corner |
-| `make mc` | runs the 20 mismatch samples of the PSRR bench |
+| `make mc` | runs the 20 mismatch samples of the PSRR and release benches |
 | `make crossings` | runs the channel benches once at the four crossings of the supply, temperature and passive ranges |
 | `make test` | the unit tests and `signoff run` on every configuration |
-| `make layout` | not built yet: draws the OTA and CMFB, runs DRC and LVS, and repeats `.noise` and AC on the extracted netlist |
 | `make model` | not built yet: compiles and fits the Verilog-A channel model |
 | `make ecg` | not built yet: a long synthetic ECG record with a 300 mV electrode step on the model |
 | `make overload` | not built yet: a 300 mV step on lead p at tt and ss_cold, with and without a settle pulse |
@@ -77,14 +112,30 @@ Both install the Python packages of `requirements.txt` first. `.ci/run` runs `ma
 | inp, inn | in | electrode leads, through the 10 pF input capacitors |
 | outp, outn | out | differential output, 100 times the lead difference, each able to drive 10 pF |
 | vcm | in | output common-mode reference, vdd/2 |
-| settle | in | 1.8 V logic, high to reset the gate nodes and short the outputs |
+| settle | in | 1.8 V logic, high to settle the gate nodes and short the outputs |
 | VDD, VSS | supply | 1.62 to 1.98 V |
 
-Assert `settle` at power-up and after an electrode step for at least 100 us. While it is high, the gates return to their DC level through the settle switches and the outputs are shorted together, so the output is not valid. A 20 pF gate node is pulled down by the 0.5 uA follower sink at 25 mV/us (a hand figure from the design values). The `startup` bench, which holds settle for 150 us after a 10 us ramp, ends with a gate DC error of about -1 mV at every corner (`signoff run`, schematic). The minimum pulse after an electrode step is not measured yet, since `make overload` is not built.
+## Settle input
+
+Assert `settle` for at least 2 ms at power-up and after an electrode step. While it is high, an inverter pulls the pseudo-resistors' gate line to VSS so that each gate returns to its follower through a few megohms, and two switches short outp to outn and lsp to lsn, so both gates come to one level and the output is not valid. When it falls, the line returns to VDD and the pseudo-resistors are off again. The outputs then move by the OTA's input offset times (Cin + c_iss + Cf)/Cf, about 200, and that kick decays with 1/(2π f_low).
+
+The 2 ms minimum comes from the `release_mc` bench at ss_cold with 20 fixed-seed samples (`signoff sim signoff/hesmar.toml release_mc --samples 20 --corner ss_cold`, extracted core): the gates stay within 1 mV of their returns from 586 us after power-up at worst, 100 us at best. The same run gives a kick of -75 to +61 mV at ss_cold, and -83 to +73 mV at ff_hot. The minimum after an electrode step waits for `make overload`; an independent review of the settle path found up to 1.4 ms at ss_cold with mismatch after a 300 mV step, inside the 2 ms.
+
+The 2 ms covers the channel's own nodes. The electrode of the specification (10 Mohm ∥ 4.7 nF) recovers with its own 47 ms time constant from the charge that Cin draws through it, and that recovery reaches the output amplified 100 times: the review's run after power-up with a 1 ms pulse drifted to -120 mV by 200 ms at tt. Where that drift matters, hold settle for 250 ms (five electrode time constants), which left -0.6 mV in the same run.
 
 ## Sizing of the input pair
 
-`make size` applies the capacitive-source noise match (Montagne, "CS stage noise design", section "CS stage driven from a capacitive voltage source"). The pair's budget is 2 uVrms over 1 to 150 Hz, and the allowed 1/f corner is 300 Hz, since the band is only 150 Hz wide and is dominated by flicker noise. That gives a floor of 34.8 nV/rtHz for each device, referred to the lead. The figures that follow are printed by `make size`, from ngspice sweeps of the kit's pfet_01v8 model at tt and 27 C, with the VSG run at ss and 0 C. At I_D = 2 uA only L = 1 um passes: W = 4118 um for c_iss = 10 pF, gm = 48.1 uS inside the window of 33.0 to 71.9 uS, K_F = 6.3e-25 J, and VSG = 0.80 V at ss and 0 C. L = 2 um lies outside its window, and L = 4 and 8 um fail the show-stopper test. The OTA uses 8 units of W = 514.75 um, L = 1 um on each side. The `ciss` bench measures each side's c_iss at the channel's operating point as 10.76 pF at tt (`signoff run`, schematic), and 10.47 pF at ss_cold and 11.16 pF at ff_hot (`signoff sim signoff/hesmar.toml ciss`, schematic), where Cin itself is 11.45 pF and 8.66 pF.
+`make size` applies the capacitive-source noise match (Montagne, "CS stage noise design", section "CS stage driven from a capacitive voltage source"). The pair's budget is 2 uVrms over 1 to 150 Hz, and the allowed 1/f corner is 300 Hz, since the band is only 150 Hz wide and is dominated by flicker noise. That gives a floor of 34.8 nV/rtHz for each device, referred to the lead. The figures that follow are printed by `make size`, from ngspice sweeps of the kit's pfet_01v8 model at tt and 27 C, with the VSG run at ss and 0 C. At I_D = 2 uA only L = 1 um passes: W = 4118 um for c_iss = 10 pF, gm = 48.1 uS inside the window of 33.0 to 71.9 uS, K_F = 6.3e-25 J, and VSG = 0.80 V at ss and 0 C. L = 2 um lies outside its window, and L = 4 and 8 um fail the show-stopper test.
+
+The drawn pair's source and drain stripes beside the gates add about 1.2 pF to each side's input capacitance, so the OTA uses 8 units of W = 450 um (3600 um a side) rather than 514.75 um, and the match holds with the wiring included. The `ciss` bench measures each side's c_iss at the channel's operating point on the extracted OTA as 10.50 pF at tt (`signoff run`), and 10.28 pF at ss_cold and 10.83 pF at ff_hot (`signoff sim signoff/hesmar.toml ciss`), where Cin itself is 11.45 pF and 8.66 pF.
+
+## Layout
+
+`layout/hesmar_ota.tcl` and `layout/hesmar_cmfb.tcl` place the kit's Magic device generators and draw their own wires. The input pair is a 4 x 4 common-centroid array of 25-finger units in an ABBA and BAAB pattern with dummies at the ends of each row, in its own n-well on `tail`, with an n-tap strip above and below every row. The sinks, cascodes, followers, top sources and the common-mode amplifier's sense pairs are interdigitated in matched groups with dummies, and matched resistors sit side by side. Every port is labelled on metal in the top cell. The MIM capacitors, the pseudo-resistors and the bias stay schematic in the first release.
+
+| OTA | Common-mode amplifier |
+|---|---|
+| ![hesmar_ota](doc/layout/hesmar_ota.png) | ![hesmar_cmfb](doc/layout/hesmar_cmfb.png) |
 
 ## Layout of the repository
 
@@ -93,14 +144,15 @@ Assert `settle` at power-up and after an electrode step for at least 100 us. Whi
 | `blocks/` | hand-written device lists of the leaf blocks, with the reason for each size |
 | `xschem/` | the leaf schematics and symbols, written from `blocks/` by `hesmar/schematic.py` |
 | `spice/hesmar_channel.spice` | the channel top, hand-written |
-| `benches/` | ngspice decks and the fixture they share |
-| `hesmar/` | sizing, measures and the schematic writer |
-| `tests/` | unit tests, with the inputs they use in `tests/cases/` |
-| `signoff/` | the configuration, the locked limits and `pending` |
-| `doc/` | the design review, failure notes, attempt records and check records |
+| `layout/` | the Magic script of each drawn cell and the picture script |
+| `benches/` | ngspice decks and the fixture they share; `ota/` and `cmfb/` hold the decks of the drawn cells' configurations |
+| `hesmar/` | sizing, measures, crossings and the schematic writer |
+| `tests/` | unit tests, with the inputs they use in `tests/cases/` and the planted faults in `tests/faults/` |
+| `signoff/` | the configurations, the locked limits and `pending` |
+| `doc/` | the design review, failure notes, attempt records, check records and layout pictures |
 
-The leaf blocks are kept as device lists because each line carries its sizing reason, and the schematics are generated from them. Netlists go to `build/` and are never committed.
+The leaf blocks are kept as device lists because each line carries its sizing reason, and the schematics are generated from them. Netlists, GDS and extraction go to `build/` and are never committed.
 
 ## Open items
 
-`signoff/pending` lists what is not met or not built: the noise row at ff_hot, the model row, the layout of the OTA and CMFB, the Verilog-A model, `make ecg`, `make overload`, the datasheet and the planted faults. CI prints it after each run. The design review, with each finding and the test or run that covers it, is in `doc/design_review.rst`.
+`signoff/pending` lists what is not met or not built: the model row, the Verilog-A model, `make ecg`, `make overload`, the datasheet, the two circuit faults and readable leaf schematics. CI prints it after each run. The design review, with each finding and the test or run that covers it, is in `doc/design_review.rst`.

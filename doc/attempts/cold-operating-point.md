@@ -14,3 +14,5 @@ Figure: convergence of the `.op` of the whole channel at ss_cold (ss, 1.62 V, 0 
 | 8 | gmin 1e-14 and 1e-13 | converges, live bias (sink drop 0.275 V), gates 91 mV and 111 mV below their returns |
 
 Attempt 8 with gmin 1e-14 is the one kept.
+
+Later: once the chain was replaced by one switched pfet_01v8_lvt per side with its well on the return, the `.op` converged at ss_cold with gmin 1e-15, 1e-16 and 1e-17 (`signoff sim` with `[spice] options` changed in a copy of the configuration in `build/`), and gmin went back to 1e-15.

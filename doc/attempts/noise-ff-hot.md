@@ -19,3 +19,9 @@ A minimum n+ diode (`sky130_fd_pr__diode_pw2nd_05v5`, area 0.12 um2, perimeter 1
 Run: the `ac` decks that `signoff sim signoff/hesmar.toml ac` wrote at tt and ff_hot, rerun by hand in a scratch folder with the diode added to the cells. f_low rose from 0.40 Hz to 0.53 Hz at ff_hot (0.0032 Hz at tt), the gain stayed at 39.84 dB (tt) and 40.05 dB (ff_hot), and the gates moved 0.20 V (tt) to 0.29 V (ff_hot) below their returns, to 0.10 V and 0.13 V. The noise figure was not computed: the `noise` bench measures 4kT·Re(Y) of the gate node, which leaves out the shot noise of a reverse-biased junction, and a bench that measures the gate's leakage current is not written yet. The p-well level in this run also rests on the kit's level-3 diode model, which the first input cut found to return its anode current to ground when the anode is not at ground.
 
 Result: not adopted. The noise figure is unknown until the bench can count the leakage's shot noise.
+
+## Attempt 3: the pseudo-resistor as the settle switch
+
+The settle switches, their floating p-well and the junction chain were replaced by one pfet_01v8_lvt per side (W 0.42, L 0.35 um), drain on the gate, source and n-well on the return, gate on a line held at VDD while settle is low and at VSS while it is high. The gate node then carries one minimum p+ junction at zero bias. Part of the gain rests on the kit's lvt p+ junction model, which saturates at about a fifth of pfet_01v8's current. Run: `signoff sim signoff/hesmar.toml noise --corner ff_hot`, schematic: 3.02 uVrms, of which 2.31 uVrms from `.noise` and 1.95 uVrms from the junction estimate. A per-device summary of the same `.noise` run (ngspice's integrated noise per device, rerun by hand from the deck) gives over 1 to 150 Hz: input pair 1.49 uVrms, electrodes 1.26, top sources 0.84, sinks 0.69, NMOS cascodes 0.60, and nothing from the input network's diodes.
+
+Result: met, 3.02 uVrms against 6 (design target 4.5).

@@ -15,3 +15,5 @@ At ff_hot the low corner must stay at or below 0.6 Hz with Cf at cap low, so the
 Cause: a junction on the gate node was taken to be harmless because it has no DC bias. What matters for the low corner is its small-signal conductance to a node other than the gate.
 
 Fix: both settle switches sit in one isolated p-well that is tied to nothing. Its junctions reach gp, gn, lsp and lsn, so it settles at their common mode and carries no differential signal. A conductance from the gate to a node with no differential signal does not set f_low, because the gate is a virtual ground for the differential loop. With this switch and the 8-junction chain, f_low at ff_hot is 0.40 Hz (`signoff run`, ac bench, schematic). The junction still makes noise, and the `noise` bench counts it through 4kT·Re(Y) of the gate node.
+
+Later fix: the settle switches and their floating p-well were removed. The pseudo-resistor itself is the settle switch, so the only junction on the gate is its own minimum p+ drain (failure note "Switched pseudo-resistor chain droops below its return").

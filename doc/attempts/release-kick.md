@@ -1,0 +1,33 @@
+# Release kick
+
+Figure: `release_mc.kick_mv`, the differential output 1 ms after settle falls, settle held 2 ms from power-up, worst of 20 fixed-seed mismatch samples at tt. Project limit ±100 mV, which leaves more than half of the ±0.25 V differential output range for the signal while the kick decays with 1/(2π f_low). Runs: `signoff sim signoff/hesmar.toml release_mc --samples 20 --corner tt`, and reruns of the decks that it wrote with one group of devices changed in the copied netlist (scratch folders, not committed). The kick is the OTA's input offset times (Cin + c_iss + Cf)/Cf, about 200, because the gates are released at one level while the OTA's own balance needs them one offset apart.
+
+## Attempt 1: return equalizer only
+
+The settle path of the review of the first channel (XMRQ W 0.42 L 0.5 between lsp and lsn). Schematic: σ 72 mV, worst 137 mV. With the OTA drawn and extracted: σ 57 mV, worst −150 mV, 2 of 20 outside.
+
+Changing one group at a time in the schematic run (σ over the same 20 seeds) showed where the offset comes from:
+
+| Change | σ |
+|---|---|
+| none | 72 mV |
+| sink degeneration XRSP, XRSN W 0.35 L 102 → W 1.41 L 443.5 (same resistance, 16 times the area) | 44 mV |
+| and top sources and their diode W 8 L 2 → W 16 L 4 | 38 mV |
+| and NMOS cascodes, PMOS cascodes, sinks or the common-mode amplifier's sense pairs four times larger | 38 to 39 mV |
+| and return equalizer XMRQ W 0.42 L 0.5 → W 8 L 0.15 | 34 mV |
+
+A dc run of the input pair alone with mismatch gives σ(ΔI/I) = 0.3%, so about 0.1 mV of offset and 20 mV of kick, which no sizing can lower because the pair's area is set by c_iss = Cin. The sink resistors were the largest part, because their 0.3 V drop turns a 0.35% resistance mismatch into 10 nA. The return equalizer mattered because its 5 kohm divided the followers' VGS mismatch against their 67 kohm output resistance.
+
+Result: unmet on the extracted OTA, worst −150 mV.
+
+## Attempt 2: settle state with a loaded output instead of equalizers
+
+The output equalizer was replaced by a 250 kohm resistor with an lvt switch on the line and the return equalizer removed, so that the settle state is a stable loop of gain near 6 through the followers and the pseudo-resistors and stores the offset on the gates. The settle loop kept 52° (tt), 95° (ss_cold) and 43° (ff_hot) of phase margin (`loop_settle` with the margin measure). The kick grew to σ 69 mV, worst −167 mV, because the followers' VGS mismatch now enters divided only by the loop gain of 7. A higher gain loses the margin at ff_hot, where the pseudo-resistor's on-resistance is lowest. A two-step release with the OTA at full gain in the middle state (equalizers open, pseudo-resistors still on), which an independent review tried by hand, stores the offset almost exactly but leaves that middle state with about 9° of margin (OTA integrator and the gate's RC pole both below the crossover), so it rings.
+
+Result: not adopted.
+
+## Attempt 3: sink resistors, top sources and return equalizer resized
+
+The three changes of attempt 1's table that help: XRSP, XRSN W 1.41 L 443.5; top sources MUP, MVP, MUN, MVN, their diode MD3 and the common-mode amplifier's diode loads ML1, ML2 W 16 L 4; XMRQ W 8 L 0.15. Both layouts redrawn. With the OTA drawn and extracted and the common-mode amplifier as schematic: σ 41 mV, worst −90 mV.
+
+Result: met. The final figure with both cells extracted is in the README.
