@@ -19,12 +19,12 @@ First review of the plan
      - Input-pair headroom. With the gates at vdd/2 a weak-inversion pfet_01v8 pair needs 1.86 V at ss_cold, so the tail source leaves saturation on a 1.62 V supply.
      - high
      - Each gate returns to a level-shifted copy of the opposite output, one NMOS VGS below it. ``make size`` prints the pair's VSG at ss and 0 C.
-     - The ``ac`` bench prints ``tail_vsd`` at every corner; rows ``gain`` and ``function`` at ss_cold. The record "Crossing runs" (``make crossings``) has the ss, 0 C, 1.62 V, res-low case with 0.70 V of tail VSD.
+     - The ``ac`` bench prints ``tail_vsd`` at every corner; rows ``gain`` and ``function`` at ss_cold. The record "Crossing runs" (``make crossings``) has the ss, 0 C, 1.62 V, res-low case with 0.45 V of tail VSD.
    * - 2
      - The pseudo-resistor is set by junction conduction and by gmin. With the default 1 pS gmin, or a well tied to a rail, f_low rises to several hertz.
      - high
-     - A chain of eight pfet_01v8 junctions with every well tied inside the chain. ``[spice] options`` sets gmin to 1e-14, not the planned 1e-15, because the operating point at ss_cold does not converge below it (failure note "Operating point fails at ss_cold with the junction chain"). gmin only adds conductance, so it can only raise f_low.
-     - Row ``f_low`` at every corner. The record "gmin sensitivity of the low corner" shows f_low at ff_hot moving by 1% between gmin 1e-14 and 1e-17.
+     - A chain of eight pfet_01v8 junctions with every well tied inside the chain. ``[spice] options`` first set gmin to 1e-14, not the planned 1e-15, because the operating point at ss_cold did not converge below it; with the single switched device of finding 9 it converges, and gmin is 1e-15 again (failure note "Operating point fails at ss_cold with the junction chain"). gmin only adds conductance, so it can only raise f_low.
+     - Row ``f_low`` at every corner. The record "gmin sensitivity of the low corner" shows f_low at ff_hot moving by 1.1% between gmin 1e-15 and 1e-17.
    * - 3
      - ngspice has no junction noise and gmin is noiseless, so ``.noise`` leaves out the pseudo-resistor's 4kT·G.
      - high
@@ -54,7 +54,7 @@ First review of the plan
      - Power-up and a 300 mV electrode step leave the gates tens of millivolts off for seconds to hours, since they sit behind teraohms.
      - high
      - A ``settle`` input closes a switch across each chain. The ``startup`` bench powers up with settle high.
-     - ``startup`` prints ``gate_error_mv`` at 1 ms at every corner. ``make overload`` and ``make ecg`` are not built yet (pending items ``make_overload`` and ``make_ecg``).
+     - Row ``gate_settle`` (``release`` bench, gate error at the end of a 2 ms settle pulse) at every corner. ``make overload`` and ``make ecg`` are not built yet (pending items ``make_overload`` and ``make_ecg``).
 
 Second review of the plan
 -------------------------
@@ -72,7 +72,7 @@ Second review of the plan
      - With settle high the gate switches close a loop of feedback factor near 1 through the level-shift followers, which the OTA is not compensated for. On the first cut it had 5.6 degrees of margin at 84 kHz, and a power-up latched with the outputs at the rails. The ``loop_dm`` break at the OTA outputs leaves that path closed.
      - high
      - An output equalizer switch shorts outp to outn while settle is high, so the loop gain through the followers stays below unity at every frequency. The follower sinks were raised from 50 nA to 0.5 uA, so a gate of 20 pF slews 25 mV/us and a 150 mV gate step settles in about 6 us. The SoC holds settle for at least 100 us, which also covers power-up (``startup`` releases settle at 150 us).
-     - Row ``settle_loop`` (``loop_settle`` bench, break at the OTA gate inputs, settle high) at every corner; ``startup`` with settle high until 150 us. The pulse width is to be measured by ``make overload`` (pending).
+     - Row ``settle_loop`` (``loop_settle`` bench, break at the OTA gate inputs, settle high) at every corner; ``startup`` and ``release`` with settle high for 2 ms. The pulse width is to be measured by ``make overload`` (pending).
    * - S2
      - A bias that never starts can pass the start-up row, because the 1% band is taken around the dead final value.
      - high
@@ -104,12 +104,12 @@ Found during design
    * - D2
      - The junctions on the gate node make noise that ``.noise`` leaves out. At 70 C the settle switch's minimum junction on each gate conducts about 2 pS, seven times the chain, and the noise at ff_hot reaches 6.35 uVrms against 6.
      - high
-     - None yet. The ``noise`` bench estimates the missing part as 4kT·Re(Y) of the gate admittance over the band, switch junction included. One alternative, which reverse-biases the switch junctions, is recorded but not adopted.
-     - Row ``noise`` at ff_hot, unmet and pending; attempt record "Input noise at ff_hot".
+     - Fixed later by finding 9 of the review of the first channel (no switch junction on the gate). The ``noise`` bench estimates the missing part as 4kT·Re(Y) of the gate admittance over the band. One alternative, which reverse-biases the switch junctions, is recorded but not adopted.
+     - Row ``noise`` at ff_hot, met at 3.06 uVrms; attempt record "Input noise at ff_hot".
    * - D3
      - At 0 C the junction chain left the channel without an operating point, and ngspice's transient fallback landed with the bias dead.
      - high
-     - gmin 1e-14 in ``[spice] options`` (finding 2 of the first review); the ``startup`` measure refuses a dead live state.
+     - gmin 1e-14 in ``[spice] options`` at the time, 1e-15 again once the chain was replaced (finding 2 of the first review); the ``startup`` measure refuses a dead live state.
      - Every row at ss_cold; failure note "Operating point fails at ss_cold with the junction chain" and its attempt record.
 
 Review of the first channel
