@@ -24,7 +24,7 @@ schematics:
 	$(PYTHON) -m hesmar.schematic $(DEVICE_LISTS)
 
 # Netlist the schematics into build/, once as tops and once as subcircuits for decks that include them
-netlist: schematics
+netlist:
 	@mkdir -p $(BUILD)/xschem $(BUILD)/xschem_sub $(HOME)/.xschem
 	@for block in $(BLOCKS); do \
 	  for set in xschem:xschemrc xschem_sub:subckt.xschemrc; do \
