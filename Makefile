@@ -8,6 +8,8 @@ BUILD := build
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 BENCHES := ac noise loop_dm loop_cm loop_settle psrr startup release tran ciss
 XSCHEM := xschem -n -s -q -x --tcl 'set undo_type memory'
+OSDI := $(BUILD)/model/hesmar_channel.osdi
+MODEL_CORNERS := tt ss_cold ff_hot
 DEVICE_LISTS := blocks/hesmar_pseudo.spice $(filter-out blocks/hesmar_pseudo.spice,$(wildcard blocks/*.spice))
 
 .PHONY: all deps schematics netlist gds layout png size typ corners mc crossings test unit signoff clean \
@@ -89,14 +91,28 @@ test: unit signoff
 unit: deps
 	$(PYTHON) -m pytest -v tests
 
-signoff: netlist gds
+signoff: netlist gds $(OSDI)
 	@status=0; for config in $(CONFIGS); do \
 	  echo "== signoff run $$config"; signoff run $$config || status=1; \
 	done; \
 	echo "== open items (signoff/pending)"; cat signoff/pending; exit $$status
 
+# Compile the channel model
+$(OSDI): model/hesmar_channel.va
+	@mkdir -p $(dir $@)
+	openvaf -o $@ $<
+
+# Fit the model at every corner, one card each
+model: deps netlist gds $(OSDI)
+	signoff sim signoff/hesmar.toml model --out $(BUILD)/model/runs
+	@for corner in $(MODEL_CORNERS); do \
+	  card=$(BUILD)/model/runs/spec/model/$$corner/model_card.spice; \
+	  test -s $$card || { echo "model: no card at $$corner ($$card)"; exit 1; }; \
+	  cp $$card $(BUILD)/model/$$corner.spice; echo "model: $(BUILD)/model/$$corner.spice"; \
+	done
+
 # Parts not built yet
-model ecg overload:
+ecg overload:
 	@echo "make $@: not built yet (listed in signoff/pending)"; exit 1
 
 clean:

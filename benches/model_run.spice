@@ -1,0 +1,35 @@
+* Hesmar model run: gain and input noise of the Verilog-A channel
+.include fixture.spice
+.param electrode_offset=0.3 ac_p=0.5 ac_n=-0.5 sine_peak=0 sine_hz=10
+
+* supplies and settle
+Vsupply supply 0 {vdd}
+Vhalf half 0 {vdd/2}
+Vsettle settle_drive 0 0
+
+* channel model
+Nchannel inp inn outp outn vcm settle VDD 0 hesmar_channel_fit
+
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+
+* input noise, Vsigp alone
+op
+alter @Vsigp[acmag] = 1
+alter @Vsign[acmag] = 0
+noise v(outp, outn) Vsigp dec 20 1 200
+setplot noise1
+let inoise = inoise_spectrum
+wrdata model_noise.txt inoise
+
+* gain
+setplot op1
+alter @Vsigp[acmag] = 0.5
+alter @Vsign[acmag] = -0.5
+save outp outn sp sn
+ac dec 20 1m 100k
+let gain = (v(outp) - v(outn)) / (v(sp) - v(sn))
+wrdata model_ac.txt gain
+.endc

@@ -1,0 +1,185 @@
+"""Channel model parameters from transistor runs."""
+
+import math
+
+import numpy as np
+
+from .measure import BOLTZMANN, KELVIN_OFFSET, MeasureError
+
+SLOPE_GRID_V = np.arange(0.015, 0.1001, 0.0005)
+ON_WINDOW_V = 0.05
+ZERO_BAND_V = 0.005
+PAIR_SLOPE_FACTOR = 1.3
+THERMAL_VOLTAGE_PER_K = BOLTZMANN / 1.602176634e-19
+CLIP_SHARE = 0.7
+
+
+class FitError(MeasureError):
+    """Data that cannot give a trustworthy model parameter."""
+
+
+def _finite(*arrays):
+    for values in arrays:
+        if len(values) == 0 or not np.all(np.isfinite(values)):
+            raise FitError("empty or non-finite data")
+
+
+# Pseudo-resistor
+
+def fit_pseudo_off(voltage, current):
+    """is, nvt and gleak of i = is (exp(v / nvt) - 1) + gleak v, by relative least squares."""
+    voltage, current = np.asarray(voltage, float), np.asarray(current, float)
+    _finite(voltage, current)
+    if voltage.min() >= 0 or voltage.max() <= 0:
+        raise FitError("the I-V sweep must cross zero")
+    if np.any(np.diff(voltage) <= 0):
+        raise FitError("the I-V sweep voltage must rise")
+    if np.any(np.diff(current) < 0):
+        raise FitError("the off I-V is not monotonic")
+    keep = np.abs(voltage) >= ZERO_BAND_V
+    if np.count_nonzero(keep & (voltage > 0)) < 3 or np.count_nonzero(keep & (voltage < 0)) < 3:
+        raise FitError(f"fewer than three I-V points each side of +-{ZERO_BAND_V * 1e3:g} mV")
+    if current[keep & (voltage > 0)].min() <= 0 or current[keep & (voltage < 0)].max() >= 0:
+        raise FitError("the off I-V current does not follow the sign of the voltage")
+    v, i = voltage[keep], current[keep]
+    weight = 1.0 / np.abs(i)
+    best = None
+    for nvt in SLOPE_GRID_V:
+        basis = np.column_stack([np.expm1(v / nvt), v])
+        coefficients = _nonnegative_lstsq(basis * weight[:, None], i * weight)
+        residual = float(np.sum((basis @ coefficients - i) ** 2 * weight ** 2))
+        if best is None or residual < best[0]:
+            best = (residual, nvt, coefficients)
+    residual, nvt, (saturation, leak) = best
+    if saturation <= 0:
+        raise FitError("no exponential part in the off I-V")
+    if nvt in (SLOPE_GRID_V[0], SLOPE_GRID_V[-1]):
+        raise FitError(f"the junction slope {nvt * 1e3:.1f} mV lies at the edge of the search")
+    rms = math.sqrt(residual / len(v))
+    if rms > 0.2:
+        raise FitError(f"the off I-V fits to {rms:.0%} rms only")
+    return {"is": float(saturation), "nvt": float(nvt), "gleak": float(leak), "iv_rms_error": rms}
+
+
+def fit_pseudo_on(voltage, current, window=ON_WINDOW_V):
+    """Conductance gon through the origin over |v| <= window."""
+    voltage, current = np.asarray(voltage, float), np.asarray(current, float)
+    _finite(voltage, current)
+    inside = np.abs(voltage) <= window
+    if np.count_nonzero(inside & (voltage > 0)) < 2 or np.count_nonzero(inside & (voltage < 0)) < 2:
+        raise FitError(f"fewer than two on-state points each side of zero within {window:g} V")
+    v, i = voltage[inside], current[inside]
+    conductance = float(np.dot(v, i) / np.dot(v, v))
+    if conductance <= 0:
+        raise FitError("the on-state conductance is not positive")
+    return conductance
+
+
+def _nonnegative_lstsq(basis, target):
+    """Least squares with every coefficient at least zero (two or fewer unknowns)."""
+    coefficients, *_ = np.linalg.lstsq(basis, target, rcond=None)
+    if np.all(coefficients >= 0):
+        return coefficients
+    best = None
+    for keep in range(basis.shape[1]):
+        column = basis[:, keep]
+        value = max(float(np.dot(column, target) / np.dot(column, column)), 0.0)
+        trial = np.zeros(basis.shape[1])
+        trial[keep] = value
+        residual = float(np.sum((basis @ trial - target) ** 2))
+        if best is None or residual < best[0]:
+            best = (residual, trial)
+    return best[1]
+
+
+# Noise
+
+def electrode_density(frequency, resistance, capacitance, temp_c, sides=2):
+    """Input-referred thermal noise of the electrode models, R || C on each lead, V^2/Hz."""
+    kt = BOLTZMANN * (temp_c + KELVIN_OFFSET)
+    omega = 2.0 * math.pi * np.asarray(frequency, float)
+    return sides * 4.0 * kt * resistance / (1.0 + (omega * resistance * capacitance) ** 2)
+
+
+def fit_noise(frequency, density, band_hz):
+    """s_white and k_flicker of s_white + k_flicker / f, V^2/Hz, fitted to density^2 over the band."""
+    frequency, density = np.asarray(frequency, float), np.asarray(density, float)
+    _finite(frequency, density)
+    low, high = band_hz
+    inside = (frequency >= low * (1 - 1e-9)) & (frequency <= high * (1 + 1e-9))
+    if np.count_nonzero(inside) < 4:
+        raise FitError(f"fewer than four noise points within {low:g} to {high:g} Hz")
+    f, power = frequency[inside], density[inside]
+    if np.any(power <= 0):
+        raise FitError("the amplifier noise is not positive over the band")
+    basis = np.column_stack([np.ones_like(f), 1.0 / f]) / power[:, None]
+    white, flicker = _nonnegative_lstsq(basis, np.ones_like(f))
+    if white == 0 and flicker == 0:
+        raise FitError("no noise fitted")
+    model = white + flicker / f
+    rms = float(np.sqrt(np.mean((model / power - 1.0) ** 2)))
+    return {"s_white": float(white), "k_flicker": float(flicker), "noise_rms_error": rms}
+
+
+def noise_error_pct(model_uvrms, transistor_uvrms):
+    if transistor_uvrms <= 0 or model_uvrms <= 0:
+        raise FitError("integrated noise must be positive")
+    return 100.0 * abs(model_uvrms - transistor_uvrms) / transistor_uvrms
+
+
+# Amplifier
+
+def open_loop(frequency, ota_gain):
+    """DC gain and gain-bandwidth of the OTA in its loop, as a single pole."""
+    frequency = np.asarray(frequency, float)
+    magnitude = np.abs(np.asarray(ota_gain))
+    _finite(frequency, magnitude)
+    low = float(magnitude[0])
+    if low <= 1:
+        raise FitError(f"OTA gain {low:.3g} at {frequency[0]:g} Hz is not above 1")
+    level = low / math.sqrt(2.0)
+    below = np.nonzero(magnitude < level)[0]
+    if len(below) == 0 or below[0] == 0:
+        raise FitError("no open-loop pole within the sweep")
+    k = int(below[0])
+    pole = math.exp(np.interp(math.log(level), [math.log(magnitude[k]), math.log(magnitude[k - 1])],
+                              [math.log(frequency[k]), math.log(frequency[k - 1])]))
+    return {"a0": low, "gbw_hz": low * pole}
+
+
+def amplifier(a0, gbw_hz, load_capacitance, slope_factor=PAIR_SLOPE_FACTOR, temp_c=27.0):
+    """gm, ro and imax of the output transconductor that drives each load."""
+    if a0 <= 1 or gbw_hz <= 0 or load_capacitance <= 0:
+        raise FitError("a0 must exceed 1, and gbw and the load must be positive")
+    gm = math.pi * gbw_hz * load_capacitance
+    thermal = THERMAL_VOLTAGE_PER_K * (temp_c + KELVIN_OFFSET)
+    return {"gm": gm, "ro": a0 / (2.0 * gm), "imax": 2.0 * slope_factor * thermal * gm}
+
+
+def feedback_capacitance(cin, cg, gain, ota_gain):
+    """Cf that gives the closed-loop gain with the OTA gain in the loop: G = Cin A / (Cf (A + 1) + Cin + Cg)."""
+    if cin <= 0 or cg < 0 or gain == 0 or ota_gain == 0:
+        raise FitError("cin must be positive, cg at least zero, and both gains non-zero")
+    value = ((cin * ota_gain / gain - cin - cg) / (ota_gain + 1)).real
+    if value <= 0:
+        raise FitError("the fitted feedback capacitance is not positive")
+    return float(value)
+
+
+def swing(outputs, linear_peak):
+    """Highest and lowest level of the outputs, which must reach less than CLIP_SHARE of their linear peak."""
+    if linear_peak <= 0:
+        raise FitError("the linear output peak must be positive")
+    levels = []
+    for values in outputs:
+        values = np.asarray(values, float)
+        _finite(values)
+        half_range = 0.5 * (values.max() - values.min())
+        if half_range > CLIP_SHARE * linear_peak:
+            raise FitError(f"an output spans +-{half_range:.3f} V of a linear +-{linear_peak:.3f} V: not clipped")
+        levels.append((values.max(), values.min()))
+    high = min(level[0] for level in levels)
+    low = max(level[1] for level in levels)
+    if not high > low:
+        raise FitError("the output swing is empty")
+    return {"v_high": float(high), "v_low": float(low)}

@@ -1,0 +1,100 @@
+// Hesmar channel model
+
+`include "constants.vams"
+`include "disciplines.vams"
+
+module hesmar_channel(inp, inn, outp, outn, vcm, settle, VDD, VSS);
+    inout inp, inn, outp, outn, vcm, settle, VDD, VSS;
+    electrical inp, inn, outp, outn, vcm, settle, VDD, VSS;
+    electrical gp, gn, vnoise;
+
+    // input network
+    parameter real cin = 10e-12 from (0:inf);
+    parameter real cf = 100e-15 from (0:inf);
+    parameter real cg = 10e-12 from [0:inf);
+
+    // pseudo-resistor to the return, a follower of the opposite output
+    // off: is (exp(v / nvt) - 1) + gleak v; on: gon v
+    parameter real follower = 1.0 from (0:inf);
+    parameter real v_shift = 0.45;
+    parameter real is = 1e-16 from [0:inf);
+    parameter real nvt = 0.035 from (0:inf);
+    parameter real gleak = 1e-15 from [0:inf);
+    parameter real gon = 1e-5 from [0:inf);
+    parameter real v_settle_width = 0.05 from (0:inf);
+
+    // amplifier
+    parameter real gm = 20e-6 from (0:inf);
+    parameter real ro = 1e9 from (0:inf);
+    parameter real imax = 2e-6 from (0:inf);
+    parameter real v_out_cm = 0.0;
+    parameter real gcm = 20e-6 from (0:inf);
+    parameter real req = 3e3 from (0:inf);
+
+    // output swing
+    parameter real v_high = 1.6;
+    parameter real v_low = 0.3;
+    parameter real v_knee = 0.02 from (0:inf);
+
+    // input-referred noise: s_white + k_flicker / f, V^2/Hz; junction conductance of each gate
+    parameter real s_white = 0 from [0:inf);
+    parameter real k_flicker = 0 from [0:inf);
+    parameter real g_junction = 0 from [0:inf);
+
+    // supply current
+    parameter real idd = 0 from [0:inf);
+
+    real on, vp, vn, ip, in, vid, iout, vcm_out, attenuation, clip_p, clip_n;
+
+    analog begin
+        // settle state, from the line driver threshold at half supply
+        on = 0.5 * (1 + tanh((V(settle, VSS) - 0.5 * V(VDD, VSS)) / v_settle_width));
+
+        // input and feedback capacitors, gate capacitance
+        I(inp, gp) <+ cin * ddt(V(inp, gp));
+        I(inn, gn) <+ cin * ddt(V(inn, gn));
+        I(gp, outn) <+ cf * ddt(V(gp, outn));
+        I(gn, outp) <+ cf * ddt(V(gn, outp));
+        I(gp, VSS) <+ cg * ddt(V(gp, VSS));
+        I(gn, VSS) <+ cg * ddt(V(gn, VSS));
+
+        // pseudo-resistors to the returns
+        vp = V(gp, VSS) - (follower * V(outn, VSS) - v_shift);
+        vn = V(gn, VSS) - (follower * V(outp, VSS) - v_shift);
+        ip = (1 - on) * (is * (limexp(vp / nvt) - 1) + gleak * vp) + on * gon * vp;
+        in = (1 - on) * (is * (limexp(vn / nvt) - 1) + gleak * vn) + on * gon * vn;
+        I(gp, VSS) <+ ip;
+        I(gn, VSS) <+ in;
+        I(gp, VSS) <+ white_noise(4 * `P_K * $temperature * g_junction, "junction");
+        I(gn, VSS) <+ white_noise(4 * `P_K * $temperature * g_junction, "junction");
+
+        // amplifier noise at its input, scaled so that it refers to s_white + k_flicker / f at the electrodes
+        attenuation = cin / (cin + cf + cg);
+        I(vnoise, VSS) <+ V(vnoise, VSS);
+        I(vnoise, VSS) <+ white_noise(s_white * attenuation * attenuation, "white");
+        I(vnoise, VSS) <+ flicker_noise(k_flicker * attenuation * attenuation, 1.0, "flicker");
+
+        // transconductance, limited by the pair's tail
+        vid = V(gp, gn) + V(vnoise, VSS);
+        iout = imax * tanh(gm * vid / imax);
+        vcm_out = 0.5 * (V(outp, VSS) + V(outn, VSS));
+        I(VSS, outp) <+ iout;
+        I(outn, VSS) <+ iout;
+
+        // output resistance and common-mode loop
+        I(outp, VSS) <+ (V(outp, VSS) - vcm_out) / ro + gcm * (vcm_out - V(vcm, VSS) - v_out_cm);
+        I(outn, VSS) <+ (V(outn, VSS) - vcm_out) / ro + gcm * (vcm_out - V(vcm, VSS) - v_out_cm);
+
+        // soft clip at the output swing
+        clip_p = imax * (limexp((V(outp, VSS) - v_high) / v_knee) - limexp((v_low - V(outp, VSS)) / v_knee));
+        clip_n = imax * (limexp((V(outn, VSS) - v_high) / v_knee) - limexp((v_low - V(outn, VSS)) / v_knee));
+        I(outp, VSS) <+ clip_p;
+        I(outn, VSS) <+ clip_n;
+
+        // output equalizer while settling
+        I(outp, outn) <+ on * V(outp, outn) / req;
+
+        // supply
+        I(VDD, VSS) <+ idd;
+    end
+endmodule
