@@ -111,8 +111,12 @@ model: deps netlist gds $(OSDI)
 	  cp $$card $(BUILD)/model/$$corner.spice; echo "model: $(BUILD)/model/$$corner.spice"; \
 	done
 
+# Long ECG record on the fitted model, results in doc/
+ecg: model
+	$(PYTHON) -m hesmar.ecg
+
 # Parts not built yet
-ecg overload:
+overload:
 	@echo "make $@: not built yet (listed in signoff/pending)"; exit 1
 
 clean:

@@ -97,8 +97,9 @@ ac lin 1 10 10
 let cg = abs(imag(i(vota_gp))) / (2 * pi * frequency)
 echo "cg = $&cg" > ota.txt
 
-* output swing, 60 mV sine at 100 Hz
+* output and return swing, 60 mV sine at 100 Hz
 setplot op1
+save outp outn xdut.lsp xdut.lsn
 tran 10u 25m 0 10u
-wrdata swing.txt v(outp) v(outn)
+wrdata swing.txt v(outp) v(outn) v(xdut.lsp) v(xdut.lsn)
 .endc

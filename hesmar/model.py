@@ -101,6 +101,9 @@ def fit_corner(folder):
     levels = fit.swing([measure.vector(swing_data, "v(outp)", "swing.txt"),
                         measure.vector(swing_data, "v(outn)", "swing.txt")],
                        abs(gain[at_reference]) * SWING_DRIVE_V / 2)
+    returns = fit.swing([measure.vector(swing_data, "v(xdut.lsp)", "swing.txt"),
+                         measure.vector(swing_data, "v(xdut.lsn)", "swing.txt")],
+                        follower_gain * abs(gain[at_reference]) * SWING_DRIVE_V / 2)
 
     # noise: amplifier part after the electrodes, then the gate junctions
     electrodes = fit.electrode_density(noise_frequency, ELECTRODE_OHMS, ELECTRODE_FARADS, op["temp_c"])
@@ -110,7 +113,8 @@ def fit_corner(folder):
 
     parameters = {
         "cin": cin, "cf": cf, "cg": ota["cg"],
-        "follower": follower_gain, "v_shift": follower_gain * op["v_out"] - op["v_return"], "is": pseudo["is"], "nvt": pseudo["nvt"], "gleak": pseudo["gleak"], "gon": gon,
+        "follower": follower_gain, "v_shift": follower_gain * op["v_out"] - op["v_return"],
+        "v_return_high": returns["v_high"], "v_return_low": returns["v_low"], "is": pseudo["is"], "nvt": pseudo["nvt"], "gleak": pseudo["gleak"], "gon": gon,
         "gm": drive["gm"], "ro": drive["ro"], "imax": drive["imax"], "gcm": drive["gm"],
         "v_out_cm": op["v_out_cm"],
         "v_high": levels["v_high"], "v_low": levels["v_low"],

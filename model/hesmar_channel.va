@@ -17,6 +17,8 @@ module hesmar_channel(inp, inn, outp, outn, vcm, settle, VDD, VSS);
     // off: is (exp(v / nvt) - 1) + gleak v; on: gon v
     parameter real follower = 1.0 from (0:inf);
     parameter real v_shift = 0.45;
+    parameter real v_return_high = 1.1;
+    parameter real v_return_low = 0.01;
     parameter real is = 1e-16 from [0:inf);
     parameter real nvt = 0.035 from (0:inf);
     parameter real gleak = 1e-15 from [0:inf);
@@ -44,7 +46,24 @@ module hesmar_channel(inp, inn, outp, outn, vcm, settle, VDD, VSS);
     // supply current
     parameter real idd = 0 from [0:inf);
 
-    real on, vp, vn, ip, in, vid, iout, vcm_out, attenuation, clip_p, clip_n;
+    real on, return_p, return_n, vp, vn, ip, in, vid, iout, vcm_out, attenuation, clip_p, clip_n;
+
+    // soft limit of x to low..high, with a knee of width w
+    analog function real softplus;
+        input z;
+        real z;
+        begin
+            softplus = max(z, 0) + ln(1 + exp(-abs(z)));
+        end
+    endfunction
+
+    analog function real limit;
+        input x, low, high, w;
+        real x, low, high, w;
+        begin
+            limit = x - w * softplus((x - high) / w) + w * softplus((low - x) / w);
+        end
+    endfunction
 
     analog begin
         // settle state, from the line driver threshold at half supply
@@ -59,8 +78,10 @@ module hesmar_channel(inp, inn, outp, outn, vcm, settle, VDD, VSS);
         I(gn, VSS) <+ cg * ddt(V(gn, VSS));
 
         // pseudo-resistors to the returns
-        vp = V(gp, VSS) - (follower * V(outn, VSS) - v_shift);
-        vn = V(gn, VSS) - (follower * V(outp, VSS) - v_shift);
+        return_p = limit(follower * V(outn, VSS) - v_shift, v_return_low, v_return_high, v_knee);
+        return_n = limit(follower * V(outp, VSS) - v_shift, v_return_low, v_return_high, v_knee);
+        vp = V(gp, VSS) - return_p;
+        vn = V(gn, VSS) - return_n;
         ip = (1 - on) * (is * (limexp(vp / nvt) - 1) + gleak * vp) + on * gon * vp;
         in = (1 - on) * (is * (limexp(vn / nvt) - 1) + gleak * vn) + on * gon * vn;
         I(gp, VSS) <+ ip;
