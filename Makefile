@@ -10,9 +10,8 @@ BENCHES := ac noise loop_dm loop_cm loop_settle psrr startup release tran ciss
 XSCHEM := xschem -n -s -q -x --tcl 'set undo_type memory'
 OSDI := $(BUILD)/model/hesmar_channel.osdi
 MODEL_CORNERS := tt ss_cold ff_hot
-DEVICE_LISTS := blocks/hesmar_pseudo.spice $(filter-out blocks/hesmar_pseudo.spice,$(wildcard blocks/*.spice))
 
-.PHONY: all deps schematics netlist gds layout png size typ corners mc crossings test unit signoff clean \
+.PHONY: all deps netlist gds layout png size typ corners mc crossings test unit signoff clean \
         model ecg overload
 
 all: netlist gds
@@ -20,10 +19,6 @@ all: netlist gds
 # Install the Python packages that the project imports
 deps:
 	@$(PYTHON) -m pip install --quiet --disable-pip-version-check -r requirements.txt
-
-# Write the schematics from their device lists, every time
-schematics:
-	$(PYTHON) -m hesmar.schematic $(DEVICE_LISTS)
 
 # Netlist the schematics into build/, once as tops and once as subcircuits for decks that include them
 netlist:
