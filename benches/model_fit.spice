@@ -71,7 +71,7 @@ setplot op1
 alter @Vsigp[acmag] = 0.5
 alter @Vsign[acmag] = -0.5
 save outp outn sp sn xdut.gp xdut.gn probe_gp vprobe_inp#branch vprobe_outn#branch vota_gp#branch xdut.lsn
-ac dec 20 1m 100k
+ac dec 20 10u 100k
 let gain = (v(outp) - v(outn)) / (v(sp) - v(sn))
 let ota_gain = (v(outp) - v(outn)) / (v(xdut.gp) - v(xdut.gn))
 let follower = v(xdut.lsn) / v(outn)

@@ -29,7 +29,7 @@ setplot op1
 alter @Vsigp[acmag] = 0.5
 alter @Vsign[acmag] = -0.5
 save outp outn sp sn
-ac dec 20 1m 100k
+ac dec 20 10u 100k
 let gain = (v(outp) - v(outn)) / (v(sp) - v(sn))
 wrdata model_ac.txt gain
 .endc
