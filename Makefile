@@ -11,7 +11,7 @@ XSCHEM := xschem -n -s -q -x --tcl 'set undo_type memory'
 OSDI := $(BUILD)/model/hesmar_channel.osdi
 MODEL_CORNERS := tt ss_cold ff_hot
 
-.PHONY: all deps netlist gds layout png size typ corners mc crossings test unit signoff clean \
+.PHONY: all deps netlist gds layout plots png size typ corners mc crossings test unit signoff clean \
         model ecg overload
 
 all: netlist gds
@@ -43,6 +43,14 @@ gds:
 	  cp $(BUILD)/layout/$$cell/$$cell.gds $(BUILD)/layout/$$cell.gds; \
 	  echo "gds: $(BUILD)/layout/$$cell.gds"; \
 	done
+
+# Datasheet curves: gain, noise and start-up at every corner, PSRR on 20 mismatch samples at tt
+PLOT_JOBS ?= 2
+plots: deps netlist gds
+	rm -rf $(BUILD)/plots
+	signoff sim signoff/hesmar.toml ac noise startup -j $(PLOT_JOBS) --out $(BUILD)/plots/corners
+	signoff sim signoff/hesmar.toml psrr --corner tt --samples 20 -j $(PLOT_JOBS) --out $(BUILD)/plots/mc
+	$(PYTHON) -m hesmar.plots --runs $(BUILD)/plots --out doc/plots
 
 # Pictures of the drawn cells for the datasheet
 png: gds

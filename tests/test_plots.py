@@ -1,0 +1,130 @@
+"""Tests of the datasheet plotter on small synthetic runs."""
+
+import shutil
+import struct
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT))
+
+from hesmar import plots  # noqa: E402
+
+PNG_NAMES = ("gain.png", "noise.png", "psrr.png", "startup.png")
+
+
+# Writers
+
+def write_wrdata(path, columns):
+    """Vectors in the wrdata layout: complex vectors take two columns under one repeated name."""
+    names, blocks = [], []
+    for name, values in columns.items():
+        values = np.asarray(values)
+        if np.iscomplexobj(values):
+            names += [name, name]
+            blocks += [values.real, values.imag]
+        else:
+            names.append(name)
+            blocks.append(values)
+    lines = [" " + "".join(f"{name:<16}" for name in names)]
+    for row in np.column_stack(blocks):
+        lines.append(" " + "".join(f"{value: .8e} " for value in row))
+    Path(path).parent.mkdir(parents=True, exist_ok=True)
+    Path(path).write_text("\n".join(lines) + "\n")
+
+
+def write_settings(path, values):
+    Path(path).write_text("".join(f"{name} = {value!r}\n" for name, value in values.items()))
+
+
+def band(frequency, low_hz, high_hz):
+    """First-order high pass at low_hz times first-order low pass at high_hz."""
+    return (1j * frequency / low_hz) / (1 + 1j * frequency / low_hz) / (1 + 1j * frequency / high_hz)
+
+
+def synthetic_runs(runs, samples=3):
+    spec = runs / "spec"
+    ac_frequency = 1e-5 * 10.0 ** (np.arange(201) / 20)
+    for corner, low_hz in (("tt", 5e-3), ("ss_cold", 1e-3), ("ff_hot", 0.5)):
+        for offset in ("0.3", "-0.3"):
+            write_wrdata(spec / "ac" / f"{corner}_electrode_offset_{offset}" / "ac.txt",
+                         {"frequency": ac_frequency, "gain": 98 * band(ac_frequency, low_hz, 3600)})
+        noise_frequency = 10.0 ** (np.arange(47) / 20)
+        folder = spec / "noise" / corner
+        write_wrdata(folder / "noise.txt", {"frequency": noise_frequency,
+                                            "inoise": 80e-9 * np.sqrt(1 + 100 / noise_frequency)})
+        write_wrdata(folder / "gate.txt", {"frequency": noise_frequency,
+                                           "g_gate": np.full_like(noise_frequency, 4e-15)})
+        write_settings(folder / "chain.txt", {"temp_c": 27.0, "cin": 1e-11})
+        time = np.linspace(0, 3e-3, 1501)
+        folder = spec / "startup" / corner
+        write_wrdata(folder / "startup.txt", {"time": time, "vbias": 0.3 * (1 - np.exp(-time / 10e-6)),
+                                              "idd": 12e-6 * (1 - np.exp(-time / 5e-6))})
+        write_settings(folder / "op.txt", {"vbias_live": 0.3})
+    psrr_frequency = 10.0 ** (np.arange(71) / 10)
+    for sample in range(1, samples + 1):
+        write_wrdata(spec / "psrr" / f"tt_sample_{sample}" / "psrr.txt",
+                     {"frequency": psrr_frequency, "hdm": 98 * band(psrr_frequency, 1e-3, 3600),
+                      "hsup": 1e-3 * sample * (1 + 1j * psrr_frequency / 1e5)})
+
+
+def png_size(path):
+    header = path.read_bytes()[:24]
+    assert header[:8] == b"\x89PNG\r\n\x1a\n"
+    return struct.unpack(">II", header[16:24])
+
+
+# Tests
+
+def test_missing_run_folder_fails(tmp_path, capsys):
+    assert plots.main(["--runs", str(tmp_path / "absent"), "--out", str(tmp_path / "out")]) == 1
+    assert "absent is missing" in capsys.readouterr().err
+
+
+def test_runs_in_two_places_fail(tmp_path, capsys):
+    synthetic_runs(tmp_path / "runs")
+    shutil.copytree(tmp_path / "runs" / "spec" / "ac", tmp_path / "runs" / "old" / "spec" / "ac")
+    assert plots.main(["--runs", str(tmp_path / "runs"), "--out", str(tmp_path / "out")]) == 1
+    assert "more than one folder" in capsys.readouterr().err
+
+
+def test_missing_corner_fails(tmp_path, capsys):
+    synthetic_runs(tmp_path / "runs")
+    shutil.rmtree(tmp_path / "runs" / "spec" / "ac" / "ff_hot_electrode_offset_-0.3")
+    assert plots.main(["--runs", str(tmp_path / "runs"), "--out", str(tmp_path / "out")]) == 1
+    assert "ff_hot_electrode_offset_-0.3 is missing" in capsys.readouterr().err
+
+
+@pytest.mark.parametrize("name, text", [("gate.txt", None), ("noise.txt", " frequency inoise\n 1.0 abc\n")])
+def test_missing_or_garbled_file_fails(tmp_path, capsys, name, text):
+    synthetic_runs(tmp_path / "runs")
+    path = tmp_path / "runs" / "spec" / "noise" / "tt" / name
+    if text is None:
+        path.unlink()
+    else:
+        path.write_text(text)
+    assert plots.main(["--runs", str(tmp_path / "runs"), "--out", str(tmp_path / "out")]) == 1
+    assert name in capsys.readouterr().err
+
+
+@pytest.mark.parametrize("nested", [False, True])
+def test_synthetic_runs_give_the_pngs(tmp_path, capsys, nested):
+    synthetic_runs(tmp_path / "runs")
+    if nested:
+        # one signoff sim folder for the corners, one for the mismatch samples, as make plots writes them
+        (tmp_path / "runs" / "mc" / "spec").mkdir(parents=True)
+        shutil.move(tmp_path / "runs" / "spec" / "psrr", tmp_path / "runs" / "mc" / "spec" / "psrr")
+        (tmp_path / "runs" / "corners").mkdir()
+        shutil.move(tmp_path / "runs" / "spec", tmp_path / "runs" / "corners" / "spec")
+    out = tmp_path / "out"
+    assert plots.main(["--runs", str(tmp_path / "runs"), "--out", str(out)]) == 0
+    progress = capsys.readouterr().out
+    assert "reading" in progress and "=" not in progress
+    for name in PNG_NAMES:
+        path = out / name
+        assert path.is_file() and f"wrote {path}" in progress
+        assert png_size(path) == (800, 500)
+        assert path.stat().st_size < 150 * 1024
