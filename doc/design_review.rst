@@ -149,8 +149,8 @@ The landed channel was read (leaf netlists, benches, measures, records) and run:
    * - 13
      - The leaf schematics are a generated grid of devices with a label on every pin.
      - medium
-     - Not done yet: the leaf cells are still written from ``blocks/`` by ``hesmar/schematic.py``.
-     - Pending item ``readable_schematics``.
+     - The five leaf cells are drawn in xschem by hand, signal left to right, with wires inside each group, one vector instance for each unit array and the reason for each size beside its group. The device lists and their writer were removed.
+     - The new netlists were compared with the old ones device by device, in order, with only the instance names changed; LVS of both drawn cells and every figure of ``signoff run`` stayed the same.
 
 Review of the adopted settle path
 ---------------------------------
