@@ -118,9 +118,10 @@ model: deps netlist gds $(OSDI)
 ecg: model
 	$(PYTHON) -m hesmar.ecg
 
-# Parts not built yet
-overload:
-	@echo "make $@: not built yet (listed in signoff/pending)"; exit 1
+# Electrode steps on the transistors at tt and ss_cold, about an hour on 2 cores, then on the model
+overload: deps netlist gds model
+	$(PYTHON) -m hesmar.overload
+	$(PYTHON) -m hesmar.model_step
 
 clean:
 	rm -rf $(BUILD)

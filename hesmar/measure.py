@@ -24,6 +24,8 @@ TRAN_PERIODS = 3
 TRAN_POINTS_PER_PERIOD = 1000
 NOISE_GRID_POINTS = 20001
 GATE_BAND_V = 1e-3
+RECOVERY_BAND_V = 20e-3
+RECOVERY_CHECK_S = 1e-3
 
 
 class MeasureError(Exception):
@@ -151,13 +153,20 @@ def corner(frequency, gain, reference_hz, downward):
     raise MeasureError(f"no -3 dB point {side} {reference_hz:g} Hz within the sweep (ends at {edge:g} Hz)")
 
 
-def measure_ac(frequency, gain, reference_hz=REFERENCE_HZ):
+def measure_ac(frequency, gain, reference_hz=REFERENCE_HZ, require_high=True):
+    """Gain at the reference and the -3 dB corners; without require_high a missing upper corner is left out."""
     reference = loglog_at(frequency, gain, reference_hz, "gain")
-    return {
+    figures = {
         "gain_db": 20.0 * math.log10(reference),
         "f_low_hz": corner(frequency, gain, reference_hz, downward=True),
-        "f_high_hz": corner(frequency, gain, reference_hz, downward=False),
     }
+    try:
+        figures["f_high_hz"] = corner(frequency, gain, reference_hz, downward=False)
+    except MeasureError as error:
+        if require_high:
+            raise
+        print(f"measure ac: note: f_high_hz is not given: {error}", file=sys.stderr)
+    return figures
 
 
 def tian_loop_gain(v1, i1, v2, i2):
@@ -354,6 +363,86 @@ def measure_release(time, vout, error_p, error_n, release_s, hold_s, band=GATE_B
     }
 
 
+def worst(values):
+    """The value of largest magnitude, with its sign."""
+    return float(values[int(np.argmax(np.abs(values)))])
+
+
+def last_inside(time, deviation, band, start):
+    """Time from which |deviation| stays within band up to the end of the record, or None.
+
+    Only samples from start on count. The crossing is interpolated between the last sample
+    outside the band and the one after it.
+    """
+    after = time >= start
+    times, values = time[after], deviation[after]
+    outside = np.abs(values) > band
+    if outside[-1]:
+        return None
+    if not np.any(outside):
+        return float(start)
+    last = int(np.nonzero(outside)[0][-1])
+    before, following = values[last], values[last + 1]
+    edge = band if before > 0 else -band
+    fraction = (edge - before) / (following - before)
+    return float(times[last] + fraction * (times[last + 1] - times[last]))
+
+
+def measure_recovery(time, vout, error_p, error_n, step_s, pulse_s, release_s,
+                     band=RECOVERY_BAND_V, check_s=RECOVERY_CHECK_S, gate_band=GATE_BAND_V):
+    """Recovery of the differential output after an electrode step, with or without a settle pulse.
+
+    The band is around the output at the step. recovered is 1 when the output stays within it
+    from recovery_s after the step to the end of the record, and 0 otherwise, when recovery_s
+    is left out. With a settle pulse, recovery_s counts from the release at the earliest, and
+    restored is 1 when both gates are within gate_band of their returns at the release and
+    the output is within the band check_s after it.
+    """
+    if band <= 0 or check_s <= 0:
+        raise MeasureError("band and check time must be positive")
+    if not time[0] < step_s < time[-1]:
+        raise MeasureError(f"step at {step_s:g} s lies outside the record {time[0]:g} to {time[-1]:g} s")
+    if np.count_nonzero(time <= step_s) < 2:
+        raise MeasureError("no samples before the step")
+    baseline = value_at(time, vout, step_s)
+    deviation = vout - baseline
+    after = time >= step_s
+    figures = {
+        "baseline_mv": baseline * 1e3,
+        "peak_mv": worst(deviation[after]) * 1e3,
+        "end_mv": float(deviation[-1]) * 1e3,
+        "record_s": float(time[-1] - step_s),
+    }
+    if pulse_s < 0:
+        raise MeasureError(f"settle pulse width {pulse_s:g} s is negative")
+    start = release_s - pulse_s
+    if pulse_s > 0 and (not step_s <= start < release_s or release_s + check_s > time[-1]):
+        raise MeasureError(f"pulse {start:g} to {release_s:g} s and check {check_s:g} s after it "
+                           f"do not fit between the step at {step_s:g} s and the end at {time[-1]:g} s")
+    # the shorted output while settle is high is no recovery
+    recovered = last_inside(time, deviation, band, release_s if pulse_s > 0 else step_s)
+    figures["recovered"] = 0.0 if recovered is None else 1.0
+    if recovered is not None:
+        figures["recovery_s"] = recovered - step_s
+    if pulse_s == 0:
+        return figures
+    errors = [value_at(time, error, release_s) for error in (error_p, error_n)]
+    gate_error = max(errors, key=abs)
+    release_deviation = value_at(time, deviation, release_s + check_s)
+    figures["gate_error_mv"] = gate_error * 1e3
+    figures["release_mv"] = release_deviation * 1e3
+    during = (time >= start) & (time <= release_s)
+    gates = np.maximum(np.abs(error_p), np.abs(error_n))[during]
+    if gates[-1] <= gate_band:
+        outside = np.nonzero(gates > gate_band)[0]
+        settled = time[during][outside[-1] + 1] if len(outside) else time[during][0]
+        figures["gate_settle_us"] = float(settled - start) * 1e6
+    figures["restored"] = float(abs(gate_error) <= gate_band and abs(release_deviation) <= band)
+    later = time >= release_s + check_s
+    figures["drift_mv"] = worst(deviation[later]) * 1e3
+    return figures
+
+
 # Command line
 
 def _load(directory, kind, args):
@@ -361,7 +450,7 @@ def _load(directory, kind, args):
         path = directory / "ac.txt"
         data = read_wrdata(path)
         frequency = frequency_scale(vector(data, "frequency", path), path)
-        return measure_ac(frequency, vector(data, "gain", path, "any"))
+        return measure_ac(frequency, vector(data, "gain", path, "any"), require_high=False)
     if kind in ("loop", "loop_peak"):
         path = directory / "loop.txt"
         data = read_wrdata(path)
@@ -391,6 +480,16 @@ def _load(directory, kind, args):
         timing = read_settings(directory / "timing.txt", ["release_s", "hold_s"])
         return measure_release(time, vector(data, "vout", path), vector(data, "error_p", path),
                                vector(data, "error_n", path), timing["release_s"], timing["hold_s"])
+    if kind == "recovery":
+        path = directory / "overload.txt"
+        data = read_wrdata(path)
+        time = time_scale(vector(data, "time", path), path)
+        timing = read_settings(directory / "timing.txt", ["step_s", "pulse_s", "release_s"])
+        if not args.band_mv > 0:
+            raise MeasureError("--band-mv must be positive")
+        return measure_recovery(time, vector(data, "vout", path), vector(data, "error_p", path),
+                                vector(data, "error_n", path), timing["step_s"], timing["pulse_s"],
+                                timing["release_s"], band=args.band_mv * 1e-3)
     if kind == "noise":
         path = directory / "noise.txt"
         data = read_wrdata(path)
@@ -425,6 +524,9 @@ def parser():
     kinds.add_parser("noise", help="input noise over 1-150 Hz (noise.txt, gate.txt, chain.txt)")
     kinds.add_parser("psrr", help="supply rejection (psrr.txt)")
     kinds.add_parser("release", help="output kick after settle falls (release.txt, timing.txt)")
+    recovery = kinds.add_parser("recovery", help="output recovery after an electrode step (overload.txt, timing.txt)")
+    recovery.add_argument("--band-mv", type=float, default=RECOVERY_BAND_V * 1e3,
+                          help="output band around its value at the step, in mV (default 20)")
     return top
 
 

@@ -153,6 +153,23 @@ def test_ac_command(tmp_path, monkeypatch, capsys):
     assert low == pytest.approx(1.9245, rel=1e-3)
 
 
+def test_ac_high_pass_only_gives_no_upper_corner(tmp_path, monkeypatch, capsys):
+    print("ac on a high pass at 1 MHz: gain and f_low, no f_high")
+    frequency = sweep(10e-6, 100e3, 20)
+    write_wrdata(tmp_path / "ac.txt", {"frequency": frequency, "gain": 100.0 * high_pass(frequency, 1e6)})
+    code, figures, _ = run_cli(tmp_path, ["ac"], monkeypatch, capsys)
+    assert code == 0
+    assert "f_high_hz" not in figures
+    assert figures["f_low_hz"] == pytest.approx(10.0 / math.sqrt(2.0), rel=0.01)
+    assert figures["gain_db"] == pytest.approx(20 * math.log10(100.0 * 10.0 / 1e6), abs=1e-3)
+
+
+def test_ac_upper_corner_required_fails_on_a_high_pass():
+    frequency = sweep(10e-6, 100e3, 20)
+    with pytest.raises(measure.MeasureError):
+        measure.measure_ac(frequency, 100.0 * high_pass(frequency, 1e6))
+
+
 # loop
 
 def probe_runs(frequency, amplifier, feedback_resistor, ground_resistor, input_capacitance, reversed_probe):
@@ -641,6 +658,175 @@ def test_release_missing_timing_fails(tmp_path, monkeypatch, capsys):
     assert_fails(tmp_path, ["release"], monkeypatch, capsys)
 
 
+# recovery
+
+STEP_S = 1.0
+TAU_S = 2.0
+
+
+def recovery_case(directory, peak=0.5, baseline=-0.04, pulse_s=0.0, errors=(0.2e-3, -0.4e-3),
+                  kick=5e-3, drift=0.06, stop=30.0):
+    """An output that jumps by peak at the step and decays with TAU_S, or a settle pulse 1 ms after it.
+
+    With a pulse, the gates decay from 100 mV with 100 us toward their final errors, the output
+    sits at kick after the release and moves by drift with a 50 ms time constant from then on.
+    """
+    time = np.concatenate([np.arange(0.0, STEP_S + 0.02, 10e-6), np.arange(STEP_S + 0.02, stop, 1e-3)])
+    since = np.clip(time - STEP_S, 0.0, None)
+    # the step starts at STEP_S, so the output there is still the baseline
+    vout = baseline + np.where(time <= STEP_S, 0.0, peak * np.exp(-since / TAU_S))
+    error_p = np.where(time <= STEP_S, 0.0, 0.1)
+    error_n = np.where(time <= STEP_S, 0.0, -0.1)
+    start = STEP_S + 1e-3
+    release = start + pulse_s
+    if pulse_s > 0:
+        held = (time >= start) & (time <= release)
+        # the gates keep the error they had at the release
+        decay = 0.1 * np.exp(-np.clip(np.minimum(time, release) - start, 0.0, None) / 100e-6)
+        error_p = np.where(time >= start, errors[0] + decay, error_p)
+        error_n = np.where(time >= start, errors[1] - decay, error_n)
+        settled = baseline + kick + drift * (1.0 - np.exp(-np.clip(time - release, 0.0, None) / 50e-3))
+        vout = np.where(held, baseline, np.where(time > release, settled, vout))
+    write_wrdata(directory / "overload.txt", {"time": time, "vout": vout, "error_p": error_p, "error_n": error_n})
+    write_settings(directory / "timing.txt", {"step_s": STEP_S, "pulse_s": pulse_s, "release_s": release})
+
+
+@pytest.mark.parametrize("peak", [0.5, -0.5])
+def test_recovery_exponential(tmp_path, monkeypatch, capsys, peak):
+    print(f"recovery: {peak:+g} V at the step decaying with 2 s, from a -40 mV baseline")
+    recovery_case(tmp_path, peak=peak)
+    code, figures, _ = run_cli(tmp_path, ["recovery"], monkeypatch, capsys)
+    assert code == 0
+    # 2 s * ln(0.5 V / 20 mV)
+    assert figures["recovery_s"] == pytest.approx(2.0 * math.log(25.0), rel=1e-4)
+    assert figures["recovered"] == 1
+    assert figures["baseline_mv"] == pytest.approx(-40.0, abs=1e-6)
+    # the first sample after the step is 10 us into the decay
+    assert figures["peak_mv"] == pytest.approx(peak * 1e3, rel=1e-4)
+    assert "gate_error_mv" not in figures and "restored" not in figures
+
+
+def test_recovery_band_option(tmp_path, monkeypatch, capsys):
+    print("recovery with a 50 mV band")
+    recovery_case(tmp_path)
+    code, figures, _ = run_cli(tmp_path, ["recovery", "--band-mv", "50"], monkeypatch, capsys)
+    assert code == 0 and figures["recovery_s"] == pytest.approx(2.0 * math.log(10.0), rel=1e-4)
+
+
+def test_recovery_counts_the_last_exit(tmp_path, monkeypatch, capsys):
+    print("recovery: inside the band from 3 s, out again from 4 s to 5 s")
+    recovery_case(tmp_path)
+    data = measure.read_wrdata(tmp_path / "overload.txt")
+    time = data["time"]
+    baseline = -0.04
+    data["vout"] = np.where(time <= STEP_S, baseline, np.select(
+        [time < 3.0, time < 4.0, time < 5.0], [baseline + 0.5, baseline + 0.01, baseline - 0.05], baseline + 0.005))
+    write_wrdata(tmp_path / "overload.txt", data)
+    code, figures, _ = run_cli(tmp_path, ["recovery"], monkeypatch, capsys)
+    assert code == 0
+    # the output leaves the band for the last time just before 5 s, on a 1 ms grid
+    assert figures["recovery_s"] == pytest.approx(5.0 - STEP_S, abs=1e-3)
+    assert figures["peak_mv"] == pytest.approx(500.0, rel=1e-6)
+
+
+def test_recovery_not_recovered(tmp_path, monkeypatch, capsys):
+    print("recovery: still 30 mV off at the end of the record")
+    recovery_case(tmp_path, stop=STEP_S + 2.0 * math.log(0.5 / 0.03))
+    code, figures, _ = run_cli(tmp_path, ["recovery"], monkeypatch, capsys)
+    assert code == 0
+    assert figures["recovered"] == 0
+    assert "recovery_s" not in figures
+    assert figures["end_mv"] == pytest.approx(30.0, rel=1e-3)
+    assert figures["record_s"] == pytest.approx(2.0 * math.log(0.5 / 0.03), abs=1e-3)
+
+
+def test_recovery_with_pulse(tmp_path, monkeypatch, capsys):
+    print("recovery with a 2 ms settle pulse: 5 mV kick, then 60 mV of drift")
+    recovery_case(tmp_path, pulse_s=2e-3)
+    code, figures, _ = run_cli(tmp_path, ["recovery"], monkeypatch, capsys)
+    assert code == 0
+    assert figures["gate_error_mv"] == pytest.approx(-0.4, rel=1e-6)
+    # the n side leaves the 1 mV band last: 0.4 mV + 100 mV exp(-t/100 us) = 1 mV, on a 10 us grid
+    assert figures["gate_settle_us"] == pytest.approx(100.0 * math.log(100.0 / 0.6), abs=10.0)
+    # 5 mV + 60 mV (1 - exp(-1 ms / 50 ms))
+    assert figures["release_mv"] == pytest.approx(5.0 + 60.0 * (1.0 - math.exp(-1.0 / 50.0)), rel=1e-3)
+    assert figures["restored"] == 1
+    assert figures["drift_mv"] == pytest.approx(65.0, rel=1e-3)
+    # the drift leaves the band for good: 5 mV + 60 mV (1 - exp(-t / 50 ms)) = 20 mV
+    assert figures["recovered"] == 0 and "recovery_s" not in figures
+
+
+def test_recovery_counts_from_the_release(tmp_path, monkeypatch, capsys):
+    print("recovery with a 2 ms pulse and 10 mV of drift: back at the release, not while shorted")
+    recovery_case(tmp_path, pulse_s=2e-3, kick=0.0, drift=0.01)
+    code, figures, _ = run_cli(tmp_path, ["recovery"], monkeypatch, capsys)
+    assert code == 0
+    # 1 ms to the pulse, 2 ms of pulse
+    assert figures["recovered"] == 1 and figures["recovery_s"] == pytest.approx(3e-3, abs=1e-6)
+
+
+@pytest.mark.parametrize("errors, hand", [((0.2e-3, -0.4e-3), -0.4), ((-0.4e-3, 0.2e-3), -0.4),
+                                          ((0.4e-3, -0.2e-3), 0.4), ((-0.2e-3, 0.4e-3), 0.4)])
+def test_recovery_gate_error_worst_in_both_orders(tmp_path, monkeypatch, capsys, errors, hand):
+    print(f"recovery gate errors {errors} give {hand} mV")
+    recovery_case(tmp_path, pulse_s=2e-3, errors=errors)
+    code, figures, _ = run_cli(tmp_path, ["recovery"], monkeypatch, capsys)
+    assert code == 0 and figures["gate_error_mv"] == pytest.approx(hand, rel=1e-6)
+
+
+@pytest.mark.parametrize("drift", [0.06, -0.06])
+def test_recovery_drift_keeps_its_sign(tmp_path, monkeypatch, capsys, drift):
+    print(f"recovery drift of {drift * 1e3:+g} mV after a 2 ms pulse, no kick")
+    recovery_case(tmp_path, pulse_s=2e-3, kick=0.0, drift=drift)
+    code, figures, _ = run_cli(tmp_path, ["recovery"], monkeypatch, capsys)
+    assert code == 0 and figures["drift_mv"] == pytest.approx(drift * 1e3, rel=1e-3)
+
+
+def test_recovery_short_pulse_leaves_gates_off(tmp_path, monkeypatch, capsys):
+    print("recovery with a 0.2 ms pulse: a gate still 13.9 mV off at the release")
+    recovery_case(tmp_path, pulse_s=0.2e-3)
+    code, figures, _ = run_cli(tmp_path, ["recovery"], monkeypatch, capsys)
+    assert code == 0
+    # the n side: -0.4 mV - 100 mV exp(-2)
+    assert figures["gate_error_mv"] == pytest.approx(-0.4 - 100.0 * math.exp(-2.0), rel=1e-3)
+    assert figures["restored"] == 0 and "gate_settle_us" not in figures
+
+
+def test_recovery_kick_outside_band(tmp_path, monkeypatch, capsys):
+    print("recovery with a 2 ms pulse and a 30 mV kick")
+    recovery_case(tmp_path, pulse_s=2e-3, kick=0.03)
+    code, figures, _ = run_cli(tmp_path, ["recovery"], monkeypatch, capsys)
+    assert code == 0
+    assert figures["release_mv"] > 20.0 and figures["restored"] == 0
+
+
+def test_recovery_check_beyond_record_fails(tmp_path, monkeypatch, capsys):
+    print("recovery whose release lies past the record")
+    recovery_case(tmp_path, pulse_s=2e-3)
+    write_settings(tmp_path / "timing.txt", {"step_s": STEP_S, "pulse_s": 2e-3, "release_s": 40.0})
+    assert_fails(tmp_path, ["recovery"], monkeypatch, capsys)
+
+
+def test_recovery_step_outside_record_fails(tmp_path, monkeypatch, capsys):
+    print("recovery with the step after the end of the record")
+    recovery_case(tmp_path)
+    write_settings(tmp_path / "timing.txt", {"step_s": 50.0, "pulse_s": 0.0, "release_s": 50.001})
+    assert_fails(tmp_path, ["recovery"], monkeypatch, capsys)
+
+
+def test_recovery_missing_timing_value_fails(tmp_path, monkeypatch, capsys):
+    print("recovery timing without pulse_s")
+    recovery_case(tmp_path)
+    write_settings(tmp_path / "timing.txt", {"step_s": STEP_S, "release_s": STEP_S + 1e-3})
+    assert_fails(tmp_path, ["recovery"], monkeypatch, capsys)
+
+
+def test_recovery_bad_band_fails(tmp_path, monkeypatch, capsys):
+    print("recovery with a zero band")
+    recovery_case(tmp_path)
+    assert_fails(tmp_path, ["recovery", "--band-mv", "0"], monkeypatch, capsys)
+
+
 # garbled inputs of every kind
 
 KINDS = {
@@ -651,6 +837,7 @@ KINDS = {
     "noise": (noise_case, "noise.txt", ["noise"], "inoise"),
     "psrr": (psrr_case, "psrr.txt", ["psrr"], "hsup"),
     "release": (release_case, "release.txt", ["release"], "vout"),
+    "recovery": (recovery_case, "overload.txt", ["recovery"], "error_n"),
 }
 
 

@@ -19,7 +19,7 @@ Hesmar is a capacitively coupled biopotential front-end channel (ECG/EEG) in SKY
 
 ## Results
 
-Every figure below comes from `signoff run signoff/hesmar.toml` at this commit, with the OTA and the common-mode amplifier extracted from their layouts (Magic, capacitance only) and the input network and bias simulated as schematics with estimated wire loads. That is the source named "extracted core". The corners are those of the specification: tt (tt, 1.80 V, 27 C), ss_cold (ss, 1.62 V, 0 C, res and cap high) and ff_hot (ff, 1.98 V, 70 C, res and cap low). Mismatch rows use 20 fixed-seed samples at tt.
+Every figure below comes from `signoff run signoff/hesmar.toml`, the run that CI makes, which ends in SIGNOFF PASS. The OTA and the common-mode amplifier are extracted from their layouts (Magic, capacitance only), and the input network and bias are simulated as schematics with estimated wire loads; that source is named "extracted core". The model rows come from the Verilog-A model fitted at the corner from the same extracted core. The corners are those of the specification: tt (tt, 1.80 V, 27 C), ss_cold (ss, 1.62 V, 0 C, res and cap high) and ff_hot (ff, 1.98 V, 70 C, res and cap low). Mismatch rows use 20 fixed-seed samples at tt. The datasheet, `doc/datasheet.md`, gives every row with its curves, the model's equations and the long records.
 
 | Row | Limit | tt | ss_cold | ff_hot | Source |
 |---|---|---|---|---|---|
@@ -34,17 +34,20 @@ Every figure below comes from `signoff run signoff/hesmar.toml` at this commit, 
 | Bias settling to 1% after a 10 us ramp | ≤ 100 us | 31 us | 43 us | 27 us | extracted core |
 | Supply current | ≤ 20 uA | 11.9 uA | | | extracted core |
 | Gain of the 10 Hz fundamental in transient | 40 ±1 dB | 39.79 dB | 39.80 dB | 39.72 dB | extracted core |
-| Model noise against transistors | ≤ 15% | not built | | | |
+| Model noise against transistors | ≤ 15% | 0.005% | 0.012% | 0.037% | model |
 
 The project adds rows of its own, held by the same run:
 
 | Row | Limit | tt | ss_cold | ff_hot | Source |
 |---|---|---|---|---|---|
-| Differential output 1 ms after release, worst of 20 samples | ±100 mV | -79 mV | | | extracted core, 20 samples |
+| Differential output 1 ms after release, worst of 20 samples | ±100 mV | -79 to +66 mV | | | extracted core, 20 samples |
 | The same without mismatch | ±100 mV | -2.4 mV | -3.0 mV | -2.0 mV | extracted core |
 | Gate DC error at the end of a 2 ms settle pulse | ±1 mV | 0.00004 mV | 0.0014 mV | 0.00001 mV | extracted core |
 | Peak loop gain through the followers with settle high | ≤ -6 dB | -63.6 dB | -47.9 dB | -70.3 dB | extracted core |
 | c_iss of each input device at its operating point | 9 to 11 pF | 10.50 pF | | | extracted core |
+| Midband gain of the fitted model | 40 ±1 dB | 39.77 dB | 39.80 dB | 39.65 dB | model |
+
+The model bench also prints the model's corners against the transistors': f_low 0.0053, 0.0013 and 0.46 Hz against 0.0052, 0.0013 and 0.45 Hz, and gain within 0.02 dB, at tt, ss_cold and ff_hot.
 
 The drawn cells pass `signoff run signoff/hesmar_ota.toml` and `signoff run signoff/hesmar_cmfb.toml` (SIGNOFF PASS), which check DRC in the kit's KLayout deck and in Magic's full rules, LVS with netgen, and one phase-margin row each on the channel with that cell extracted:
 
@@ -55,28 +58,27 @@ The drawn cells pass `signoff run signoff/hesmar_ota.toml` and `signoff run sign
 
 Most of the OTA's wiring figure is the input pair's n-well to substrate (about 1.7 pF on `tail`) and the pair's own source and drain stripes beside its gates.
 
-`signoff run signoff/hesmar.toml` ends in SIGNOFF OPEN, and its only failing row is `model_noise`, because the Verilog-A model is not built. The three configurations took 1 min 50 s together on 8 cores of this machine.
+Three planted faults are run by `signoff run`, each a patch applied to a copy: one pair unit's gate on inn in the OTA's layout script (caught by LVS), Cf drawn as two units (caught by the model's gain row), and the pseudo-resistors' gates labelled settle in place of the line (caught by the f_low row).
 
 ## Status
 
 | Stage | State |
 |---|---|
-| Leaf schematics | done, generated from the device lists in `blocks/` (readable schematics open) |
+| Leaf schematics | done, drawn in xschem |
 | Schematic simulation, every corner and 20 mismatch samples | done |
 | Crossing runs | done, record "Crossing runs" in `doc/checks/` |
 | Layout of the OTA and common-mode amplifier | done |
 | DRC and LVS | done, zero errors and a match |
 | Extracted simulation | done, the results above |
 | Layout of the input network and bias | not planned for the first release |
-| Verilog-A model, `make ecg`, `make overload` | not built |
-| Datasheet | not written |
-| Planted faults | layout fault done; the two circuit faults not built |
-
-`signoff/pending` has the detail.
+| Verilog-A model and its agreement row | done |
+| `make ecg`, `make overload` | done, records in `doc/` |
+| Datasheet | done, `doc/datasheet.md` |
+| Planted faults | done: one in the layout, two in circuits |
 
 ## Getting started
 
-The project needs the tools of this machine image: ngspice 45, xschem, Magic, netgen, KLayout, Python 3.11 with NumPy, SKY130 under `$PDK_ROOT`, and `signoff`, the sign-off command installed on the machine. `signoff` judges the benches against the locked rows. Only its last line SIGNOFF PASS means signed off, and SIGNOFF OPEN means every failure is in `signoff/pending`.
+The project needs the tools of this machine image: ngspice 45, OpenVAF, xschem, Magic, netgen, KLayout, Python 3.11 with NumPy and Matplotlib, SKY130 under `$PDK_ROOT`, and `signoff`, the sign-off command installed on the machine. `signoff` judges the benches against the locked rows. Only its last line SIGNOFF PASS means signed off, and SIGNOFF OPEN means every failure is in `signoff/pending`.
 
 Two commands set up and run everything on a fresh machine:
 
@@ -92,7 +94,7 @@ Both install the Python packages of `requirements.txt` first. `.ci/run` runs `ma
 | Target | Does |
 |---|---|
 | `make size` | sweeps pfet_01v8, fits gm, f_T, c_iss and K_F, and prints W, L, I_D, the gm window and VSG at ss and 0 C, or SHOW STOPPER |
-| `make netlist` | writes the xschem schematics from the device lists in `blocks/` and netlists them into `build/xschem/`, and again as subcircuits into `build/xschem_sub/` for the decks of the drawn cells |
+| `make netlist` | netlists the xschem schematics into `build/xschem/`, and again as subcircuits into `build/xschem_sub/` for the decks of the drawn cells |
 | `make gds` | draws the OTA and common-mode amplifier with one Magic script each into `build/layout/` |
 | `make layout` | `make gds`, then DRC, LVS and extraction of both cells, then `.noise` and AC of the channel with the core extracted |
 | `make png` | the pictures of the drawn cells in `doc/layout/` |
@@ -101,9 +103,10 @@ Both install the Python packages of `requirements.txt` first. `.ci/run` runs `ma
 | `make mc` | runs the 20 mismatch samples of the PSRR and release benches |
 | `make crossings` | runs the channel benches once at the four crossings of the supply, temperature and passive ranges |
 | `make test` | the unit tests and `signoff run` on every configuration |
-| `make model` | not built yet: compiles and fits the Verilog-A channel model |
-| `make ecg` | not built yet: a long synthetic ECG record with a 300 mV electrode step on the model |
-| `make overload` | not built yet: a 300 mV step on lead p at tt and ss_cold, with and without a settle pulse |
+| `make model` | compiles `model/hesmar_channel.va` with OpenVAF and fits it at every corner from transistor runs, cards in `build/model/` |
+| `make ecg` | 60 s of synthetic ECG with a 300 mV electrode step on the model at every corner, record in `doc/ecg.md` |
+| `make overload` | a 300 mV step on lead p on the transistors at tt and ss_cold, with and without a settle pulse, record in `doc/overload.md` |
+| `make plots` | the datasheet's curves in `doc/plots/` |
 
 ## Ports
 
@@ -117,11 +120,11 @@ Both install the Python packages of `requirements.txt` first. `.ci/run` runs `ma
 
 ## Settle input
 
-Assert `settle` for at least 2 ms at power-up and after an electrode step. While it is high, an inverter pulls the pseudo-resistors' gate line to VSS so that each gate returns to its follower through a few megohms, and two switches short outp to outn and lsp to lsn, so both gates come to one level and the output is not valid. When it falls, the line returns to VDD and the pseudo-resistors are off again. The outputs then move by the OTA's input offset times (Cin + c_iss + Cf)/Cf, about 200, and that kick decays with 1/(2π f_low).
+Assert `settle` for at least 2 ms at power-up, and for at least 4 ms, starting within 1 ms, after an electrode step. While it is high, an inverter pulls the pseudo-resistors' gate line to VSS so that each gate returns to its follower through a few megohms, and two switches short outp to outn and lsp to lsn, so both gates come to one level and the output is not valid. When it falls, the line returns to VDD and the pseudo-resistors are off again. The outputs then move by the OTA's input offset times (Cin + c_iss + Cf)/Cf, about 200, and that kick decays with 1/(2π f_low).
 
-The 2 ms minimum comes from the `release_mc` bench at ss_cold with 20 fixed-seed samples (`signoff sim signoff/hesmar.toml release_mc --samples 20 --corner ss_cold`, extracted core): the gates stay within 1 mV of their returns from 586 us after power-up at worst, 100 us at best. The same run gives a kick of -75 to +61 mV at ss_cold, and -83 to +73 mV at ff_hot. The minimum after an electrode step waits for `make overload`; an independent review of the settle path found up to 1.4 ms at ss_cold with mismatch after a 300 mV step, inside the 2 ms.
+The 2 ms at power-up comes from the `release_mc` bench at ss_cold with 20 fixed-seed samples (`signoff sim signoff/hesmar.toml release_mc --samples 20 --corner ss_cold`, extracted core): the gates stay within 1 mV of their returns from 586 us after power-up at worst. The 4 ms after a step comes from `make overload` (record "Overload record", `doc/overload.md`, extracted core): after a 300 mV step on lead p, a 2 ms pulse restored all 20 mismatch samples at ss_cold and 1 ms restored 15 to 19 of them, so the 2 ms that always worked is doubled.
 
-The 2 ms covers the channel's own nodes. The electrode of the specification (10 Mohm ∥ 4.7 nF) recovers with its own 47 ms time constant from the charge that Cin draws through it, and that recovery reaches the output amplified 100 times: the review's run after power-up with a 1 ms pulse drifted to -120 mV by 200 ms at tt. Where that drift matters, hold settle for 250 ms (five electrode time constants), which left -0.6 mV in the same run.
+Without a pulse the output rails at the step and comes back into ±20 mV only slowly: 72 s at tt and 470 s at ss_cold for a +300 mV step, and 583 s and 1754 s for -300 mV. The pulse covers the channel's own nodes only. The electrode of the specification (10 Mohm ∥ 4.7 nF) recovers with its own 47 ms time constant from the charge that Cin draws through it, and that recovery reaches the output 100 times larger: after a 4 ms pulse the output moves by up to 65 mV and returns with the channel's low corner, in about 30 s at tt. Where that matters, hold settle for 250 ms (five electrode time constants), which brought the output back into the band at the release in every case of the record.
 
 ## Sizing of the input pair
 
@@ -141,18 +144,18 @@ The drawn pair's source and drain stripes beside the gates add about 1.2 pF to e
 
 | Path | Holds |
 |---|---|
-| `blocks/` | hand-written device lists of the leaf blocks, with the reason for each size |
-| `xschem/` | the leaf schematics and symbols, written from `blocks/` by `hesmar/schematic.py` |
+| `xschem/` | the leaf schematics and symbols, drawn in xschem, with the reason for each size beside its group |
+| `model/` | the Verilog-A channel model |
 | `spice/hesmar_channel.spice` | the channel top, hand-written |
 | `layout/` | the Magic script of each drawn cell and the picture script |
 | `benches/` | ngspice decks and the fixture they share; `ota/` and `cmfb/` hold the decks of the drawn cells' configurations |
-| `hesmar/` | sizing, measures, crossings and the schematic writer |
+| `hesmar/` | sizing, measures, the model fit, the ECG and overload records, the plots and the crossings |
 | `tests/` | unit tests, with the inputs they use in `tests/cases/` and the planted faults in `tests/faults/` |
 | `signoff/` | the configurations, the locked limits and `pending` |
-| `doc/` | the design review, failure notes, attempt records, check records and layout pictures |
+| `doc/` | the datasheet, the records, the design review, failure notes, attempt records, check records, curves and layout pictures |
 
-The leaf blocks are kept as device lists because each line carries its sizing reason, and the schematics are generated from them. Netlists, GDS and extraction go to `build/` and are never committed.
+Netlists, GDS, extraction, the compiled model and the record waveforms go to `build/` and are never committed.
 
 ## Open items
 
-`signoff/pending` lists what is not met or not built: the model row, the Verilog-A model, `make ecg`, `make overload`, the datasheet, the two circuit faults and readable leaf schematics. CI prints it after each run. The design review, with each finding and the test or run that covers it, is in `doc/design_review.rst`.
+`signoff/pending` lists what is not met or not built; it holds no row now. CI prints it after each run. The design review, with each finding and the test or run that covers it, is in `doc/design_review.rst`.
