@@ -1,7 +1,7 @@
 Hesmar design review
 ====================
 
-The plan was reviewed twice before design work, the design raised more findings while it was simulated, and the landed first channel was reviewed once more, followed by a review of the settle path adopted after it. The table keeps each finding with its failing case, its severity, the fix or the reason for none, and the test or run that covers it in this project. A run named as ``signoff sim BENCH`` is ``signoff sim signoff/hesmar.toml BENCH`` on the schematic netlists. Where the covering test belongs to a part that is not built yet, the row says so, and the part stands in ``signoff/pending``.
+The plan was reviewed twice before design work, the design raised more findings while it was simulated, and the landed first channel was reviewed once more, followed by a review of the settle path adopted after it. The table keeps each finding with its failing case, its severity, the fix or the reason for none, and the test or run that covers it in this project. A run named as ``signoff sim BENCH`` is ``signoff sim signoff/hesmar.toml BENCH`` on the schematic netlists.
 
 First review of the plan
 ------------------------
@@ -54,7 +54,7 @@ First review of the plan
      - Power-up and a 300 mV electrode step leave the gates tens of millivolts off for seconds to hours, since they sit behind teraohms.
      - high
      - A ``settle`` input closes a switch across each chain. The ``startup`` bench powers up with settle high.
-     - Row ``gate_settle`` (``release`` bench, gate error at the end of a 2 ms settle pulse) at every corner. ``make overload`` and ``make ecg`` are not built yet (pending items ``make_overload`` and ``make_ecg``).
+     - Row ``gate_settle`` (``release`` bench, gate error at the end of a 2 ms settle pulse) at every corner; record "Overload record" (``make overload``, a 300 mV step on the transistors with and without a pulse) and record "ECG record on the channel model" (``make ecg``).
 
 Second review of the plan
 -------------------------
@@ -72,7 +72,7 @@ Second review of the plan
      - With settle high the gate switches close a loop of feedback factor near 1 through the level-shift followers, which the OTA is not compensated for. On the first cut it had 5.6 degrees of margin at 84 kHz, and a power-up latched with the outputs at the rails. The ``loop_dm`` break at the OTA outputs leaves that path closed.
      - high
      - An output equalizer switch shorts outp to outn while settle is high, so the loop gain through the followers stays below unity at every frequency. The follower sinks were raised from 50 nA to 0.5 uA, so a gate of 20 pF slews 25 mV/us and a 150 mV gate step settles in about 6 us. The SoC holds settle for at least 100 us, which also covers power-up (``startup`` releases settle at 150 us).
-     - Row ``settle_loop`` (``loop_settle`` bench, break at the OTA gate inputs, settle high) at every corner; ``startup`` and ``release`` with settle high for 2 ms. The pulse width is to be measured by ``make overload`` (pending).
+     - Row ``settle_loop`` (``loop_settle`` bench, break at the OTA gate inputs, settle high) at every corner; ``startup`` and ``release`` with settle high for 2 ms. The pulse width after an electrode step is measured by ``make overload``: 4 ms (record "Overload record").
    * - S2
      - A bias that never starts can pass the start-up row, because the 1% band is taken around the dead final value.
      - high
@@ -175,12 +175,12 @@ The settle path above (one switched pfet_01v8_lvt per side with its well on the 
      - A 150 us settle pulse leaves a gate 21 mV from its return at ss_cold with mismatch, and the outputs rail. After power-up the gates need 731 us at worst of 10 seeds, after a 300 mV electrode step 1385 us.
      - high
      - The minimum settle pulse is 2 ms. The ``startup`` and ``release`` benches hold settle for 2 ms, and ``release`` fails when a gate is more than 1 mV from its return at the release.
-     - Row ``gate_settle``; the settle pulse after an electrode step is to be measured by ``make overload`` (pending item ``make_overload``).
+     - Row ``gate_settle``; record "Overload record" (``make overload``): after a 300 mV step a 2 ms pulse restored all 20 samples at ss_cold, and the README asks for 4 ms.
    * - R3
      - The electrode's own 47 ms recovery is not covered by the settle pulse. After power-up and a 1 ms release the output drifts to -120 mV by 200 ms at tt without mismatch, because the charge that Cin drew through the electrode leaves 4.7 nF charged.
      - medium
      - Documented: where the electrode's recovery must not reach the output, settle is held for 250 ms (five electrode time constants) after power-up or an electrode step; the reviewer's run with a 250 ms hold left -0.6 mV at 150 ms. The 2 ms minimum covers the channel's own nodes.
-     - README, section on the settle input; ``make overload`` (pending) is to record the step case.
+     - README, section on the settle input; record "Overload record", where a 250 ms pulse brought the output back into ±20 mV at the release after a ±300 mV step at tt and ss_cold.
    * - R4
      - The corner recipe given to the reviewer kept parameters_fet_tt at the other corners.
      - low
