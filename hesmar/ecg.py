@@ -2,13 +2,13 @@
 
 import argparse
 import math
-import subprocess
 import sys
 from pathlib import Path
 
 import numpy as np
 
 from . import measure
+from .model import run_ngspice
 
 ROOT = Path(__file__).resolve().parent.parent
 BODY = ROOT / "benches" / "ecg.spice"
@@ -154,11 +154,7 @@ def run_case(folder, card, name, settle_s, args):
                     f".temp {args.temp}\n.option gmin=1e-15\n.include {card}\n"
                     f".include ecg_sources.spice\n.include {BODY}\n.end\n")
     print(f"ecg {name}: {args.seconds:g} s on the model")
-    with open(folder / "ecg.log", "w") as log:
-        result = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, stdout=log, stderr=subprocess.STDOUT)
-    log_text = (folder / "ecg.log").read_text(errors="replace")
-    if result.returncode != 0 or any(line.lstrip().lower().startswith("error") for line in log_text.splitlines()):
-        raise EcgError(f"ngspice failed on {deck}; see {folder / 'ecg.log'}")
+    run_ngspice(deck, folder / "ecg.log")
     data = measure.read_wrdata(folder / "ecg.txt")
     record_time = measure.time_scale(measure.vector(data, "time", "ecg.txt"), "ecg.txt")
     vout = measure.vector(data, "vout", "ecg.txt")
@@ -220,7 +216,7 @@ def write_record(path, results, args, command):
     ]
     for (corner, name), (gain, back, folder) in results.items():
         shown = f"not back within {args.seconds - args.step_s:g} s" if back is None else f"{back:.2f} s"
-        lines.append(f"| {corner} | {name} | {20 * math.log10(gain):.2f} | {shown} | `{folder.relative_to(ROOT)}` |")
+        lines.append(f"| {corner} | {name} | {20 * math.log10(gain):.2f} | {shown} | `{folder.relative_to(ROOT) if folder.is_relative_to(ROOT) else folder}` |")
     lines += ["", "A pulse takes the input at its release as the new zero. The step reaches the input through the "
               "electrode's 4.7 nF against the 10 pF of Cin, so 0.2% of it (0.6 mV) still arrives with the electrode's "
               "47 ms time constant after a short pulse, and the channel's own low corner then removes it slowly. "

@@ -508,6 +508,19 @@ def _load(directory, kind, args):
     raise MeasureError(f"unknown kind {kind!r}")
 
 
+def finite(figures):
+    """The figures, if every one is finite."""
+    for name, value in figures.items():
+        if not math.isfinite(value):
+            raise MeasureError(f"{name} is not finite")
+    return figures
+
+
+def print_figures(figures):
+    for name, value in figures.items():
+        print(f"{name} = {value:.7g}")
+
+
 def parser():
     top = argparse.ArgumentParser(prog="python3 -m hesmar.measure", description=__doc__)
     kinds = top.add_subparsers(dest="kind", required=True)
@@ -534,15 +547,11 @@ def main(argv=None):
     args = parser().parse_args(argv)
     directory = Path(os.environ.get("SIGNOFF_DIR", "."))
     try:
-        figures = _load(directory, args.kind, args)
-        for name, value in figures.items():
-            if not math.isfinite(value):
-                raise MeasureError(f"{name} is not finite")
+        figures = finite(_load(directory, args.kind, args))
     except MeasureError as error:
         print(f"measure {args.kind}: error: {error}", file=sys.stderr)
         return 1
-    for name, value in figures.items():
-        print(f"{name} = {value:.7g}")
+    print_figures(figures)
     return 0
 
 

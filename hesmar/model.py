@@ -192,15 +192,11 @@ def main(argv=None):
         card.write_text(model_card(parameters))
         print(f"model {corner}: model card written, model runs")
         run_ngspice(write_run_deck(folder, card, vdd, temp_c), folder / "model.log")
-        figures = compare(folder, transistor_figures)
-        for name, value in figures.items():
-            if not math.isfinite(value):
-                raise fit.FitError(f"{name} is not finite")
+        figures = measure.finite(compare(folder, transistor_figures))
     except (measure.MeasureError, OSError) as error:
         print(f"model {corner}: error: {error}", file=sys.stderr)
         return 1
-    for name, value in figures.items():
-        print(f"{name} = {value:.7g}")
+    measure.print_figures(figures)
     return 0
 
 

@@ -1,11 +1,11 @@
 """Electrode step on the channel model, against the transistors' overload record."""
 
 import argparse
-import subprocess
 import sys
 from pathlib import Path
 
 from . import measure
+from .model import run_ngspice
 
 ROOT = Path(__file__).resolve().parent.parent
 BODY = ROOT / "benches" / "model_overload.spice"
@@ -25,11 +25,7 @@ def run(folder, card, vdd, temp_c, step_mv):
                     f".param vdd={vdd}\n.temp {temp_c}\n.option gmin=1e-15 method=gear\n"
                     f".include {card}\n.include {BODY}\n"
                     f".param step_mv={step_mv} step_s={STEP_S} record_s={RECORD_S} max_step_s={MAX_STEP_S}\n.end\n")
-    with open(folder / "model_overload.log", "w") as log:
-        result = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, stdout=log, stderr=subprocess.STDOUT)
-    text = (folder / "model_overload.log").read_text(errors="replace")
-    if result.returncode != 0 or any(line.lstrip().lower().startswith("error") for line in text.splitlines()):
-        raise measure.MeasureError(f"ngspice failed on {deck}")
+    run_ngspice(deck, folder / "model_overload.log")
     path = folder / "overload.txt"
     data = measure.read_wrdata(path)
     return measure.time_scale(measure.vector(data, "time", path), path), measure.vector(data, "vout", path)

@@ -33,6 +33,7 @@ def write_wrdata(path, columns):
     lines = [" " + "".join(f"{name:<16}" for name in names)]
     for row in np.column_stack(blocks):
         lines.append(" " + "".join(f"{value: .8e} " for value in row))
+    Path(path).parent.mkdir(parents=True, exist_ok=True)
     Path(path).write_text("\n".join(lines) + "\n")
 
 

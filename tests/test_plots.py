@@ -12,32 +12,10 @@ ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
 from hesmar import plots  # noqa: E402
+from test_measure import write_settings, write_wrdata  # noqa: E402
 
 PNG_NAMES = ("gain.png", "noise.png", "psrr.png", "startup.png")
 
-
-# Writers
-
-def write_wrdata(path, columns):
-    """Vectors in the wrdata layout: complex vectors take two columns under one repeated name."""
-    names, blocks = [], []
-    for name, values in columns.items():
-        values = np.asarray(values)
-        if np.iscomplexobj(values):
-            names += [name, name]
-            blocks += [values.real, values.imag]
-        else:
-            names.append(name)
-            blocks.append(values)
-    lines = [" " + "".join(f"{name:<16}" for name in names)]
-    for row in np.column_stack(blocks):
-        lines.append(" " + "".join(f"{value: .8e} " for value in row))
-    Path(path).parent.mkdir(parents=True, exist_ok=True)
-    Path(path).write_text("\n".join(lines) + "\n")
-
-
-def write_settings(path, values):
-    Path(path).write_text("".join(f"{name} = {value!r}\n" for name, value in values.items()))
 
 
 def band(frequency, low_hz, high_hz):
