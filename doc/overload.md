@@ -1,7 +1,7 @@
 <!-- written by hesmar/overload.py (make overload); do not edit -->
 # Overload record
 
-`make overload` steps the offset of lead p's electrode by +300 mV and by -300 mV and records how the channel recovers, without a settle pulse and with one. Every figure on this page comes from the transistors: the input network and the bias as schematics, the OTA and the common-mode amplifier extracted from their layouts (Magic, capacitance only), as `signoff run` simulates them. The corners are tt and ss_cold, and ss_cold with 20 mismatch samples. The runs are in `build/overload/`, made by `python3 -m hesmar.overload` (`make overload`); they took 109 min 42 s of simulation, run 2 at a time.
+`make overload` steps the offset of lead p's electrode by +300 mV and by -300 mV and records how the channel recovers, without a settle pulse and with one. Every figure on this page comes from the transistors: the input network and the bias as schematics, the OTA and the common-mode amplifier extracted from their layouts (Magic, capacitance only), as `signoff run` simulates them. The corners are tt and ss_cold, and ss_cold with 20 mismatch samples. The runs are in `build/overload/`, made by `python3 -m hesmar.overload` (`make overload`); they took 101 min 28 s of simulation, run 2 at a time.
 
 ## What is run
 
@@ -105,44 +105,44 @@ signoff sim signoff/hesmar.toml overload --corner ss_cold -j 1 --out build/overl
 
 | Run | Time |
 |---|---|
-| `tt_plus300_none` | 1 min 43 s |
-| `tt_plus300_0p1ms` | 1 min 33 s |
-| `tt_plus300_0p25ms` | 1 min 44 s |
-| `tt_plus300_0p5ms` | 1 min 36 s |
-| `tt_plus300_1ms` | 1 min 54 s |
-| `tt_plus300_2ms` | 1 min 48 s |
-| `tt_plus300_4ms` | 1 min 45 s |
-| `tt_plus300_250ms` | 2 min 4 s |
-| `tt_minus300_none` | 1 min 41 s |
-| `tt_minus300_0p1ms` | 1 min 58 s |
-| `tt_minus300_0p25ms` | 1 min 51 s |
-| `tt_minus300_0p5ms` | 2 min 13 s |
-| `tt_minus300_1ms` | 2 min 5 s |
-| `tt_minus300_2ms` | 2 min 16 s |
-| `tt_minus300_4ms` | 2 min 23 s |
-| `tt_minus300_250ms` | 2 min 45 s |
-| `ss_cold_plus300_none` | 2 min 5 s |
-| `ss_cold_plus300_0p1ms` | 1 min 53 s |
-| `ss_cold_plus300_0p25ms` | 2 min 4 s |
-| `ss_cold_plus300_0p5ms` | 2 min 4 s |
-| `ss_cold_plus300_1ms` | 1 min 51 s |
-| `ss_cold_plus300_2ms` | 1 min 49 s |
-| `ss_cold_plus300_4ms` | 1 min 44 s |
-| `ss_cold_plus300_250ms` | 2 min 42 s |
-| `ss_cold_minus300_none` | 2 min 16 s |
-| `ss_cold_minus300_0p1ms` | 2 min 3 s |
-| `ss_cold_minus300_0p25ms` | 2 min 20 s |
-| `ss_cold_minus300_0p5ms` | 2 min 21 s |
-| `ss_cold_minus300_1ms` | 2 min 46 s |
-| `ss_cold_minus300_2ms` | 1 min 58 s |
-| `ss_cold_minus300_4ms` | 2 min 17 s |
-| `ss_cold_minus300_250ms` | 2 min 1 s |
-| `tt_reference_2ms` | 34 s |
-| `ss_cold_minus300_1ms_step5us` | 7 min 53 s |
-| `ss_cold_minus300_none_step0p1s` | 5 min 12 s |
-| `ss_cold_plus300_1ms_mismatch` | 6 min 27 s |
-| `ss_cold_plus300_2ms_mismatch` | 5 min 40 s |
-| `ss_cold_plus300_4ms_mismatch` | 5 min 37 s |
-| `ss_cold_minus300_1ms_mismatch` | 3 min 56 s |
-| `ss_cold_minus300_2ms_mismatch` | 4 min 28 s |
-| `ss_cold_minus300_4ms_mismatch` | 4 min 22 s |
+| `tt_plus300_none` | 1 min 23 s |
+| `tt_plus300_0p1ms` | 1 min 26 s |
+| `tt_plus300_0p25ms` | 1 min 31 s |
+| `tt_plus300_0p5ms` | 1 min 37 s |
+| `tt_plus300_1ms` | 1 min 41 s |
+| `tt_plus300_2ms` | 1 min 29 s |
+| `tt_plus300_4ms` | 1 min 48 s |
+| `tt_plus300_250ms` | 2 min 16 s |
+| `tt_minus300_none` | 1 min 39 s |
+| `tt_minus300_0p1ms` | 1 min 38 s |
+| `tt_minus300_0p25ms` | 2 min 1 s |
+| `tt_minus300_0p5ms` | 2 min 2 s |
+| `tt_minus300_1ms` | 2 min 6 s |
+| `tt_minus300_2ms` | 2 min 30 s |
+| `tt_minus300_4ms` | 2 min 21 s |
+| `tt_minus300_250ms` | 2 min 33 s |
+| `ss_cold_plus300_none` | 1 min 44 s |
+| `ss_cold_plus300_0p1ms` | 2 min 10 s |
+| `ss_cold_plus300_0p25ms` | 1 min 49 s |
+| `ss_cold_plus300_0p5ms` | 1 min 59 s |
+| `ss_cold_plus300_1ms` | 1 min 39 s |
+| `ss_cold_plus300_2ms` | 1 min 40 s |
+| `ss_cold_plus300_4ms` | 1 min 57 s |
+| `ss_cold_plus300_250ms` | 2 min 8 s |
+| `ss_cold_minus300_none` | 1 min 40 s |
+| `ss_cold_minus300_0p1ms` | 1 min 27 s |
+| `ss_cold_minus300_0p25ms` | 1 min 19 s |
+| `ss_cold_minus300_0p5ms` | 1 min 26 s |
+| `ss_cold_minus300_1ms` | 1 min 32 s |
+| `ss_cold_minus300_2ms` | 1 min 34 s |
+| `ss_cold_minus300_4ms` | 1 min 59 s |
+| `ss_cold_minus300_250ms` | 2 min 5 s |
+| `tt_reference_2ms` | 32 s |
+| `ss_cold_minus300_1ms_step5us` | 8 min 10 s |
+| `ss_cold_minus300_none_step0p1s` | 4 min 43 s |
+| `ss_cold_plus300_1ms_mismatch` | 4 min 18 s |
+| `ss_cold_plus300_2ms_mismatch` | 4 min 13 s |
+| `ss_cold_plus300_4ms_mismatch` | 5 min 56 s |
+| `ss_cold_minus300_1ms_mismatch` | 4 min 53 s |
+| `ss_cold_minus300_2ms_mismatch` | 5 min 10 s |
+| `ss_cold_minus300_4ms_mismatch` | 5 min 26 s |
