@@ -58,7 +58,7 @@ The drawn cells pass `signoff run signoff/hesmar_ota.toml` and `signoff run sign
 
 Most of the OTA's wiring figure is the input pair's n-well to substrate (about 1.7 pF on `tail`) and the pair's own source and drain stripes beside its gates.
 
-Three planted faults are run by `signoff run`, each a patch applied to a copy: one pair unit's gate on inn in the OTA's layout script (caught by LVS), Cf drawn as two units (caught by the model's gain row), and the pseudo-resistors' gates labelled settle in place of the line (caught by the f_low row). `.ci/run` on a clean clone with an empty HOME, which builds the netlists, the layouts and the model from source and runs the unit tests and the three configurations, took 7 min 48 s on 8 cores.
+Three planted faults are run by `signoff run`, each a patch applied to a copy: one pair unit's gate on inn in the OTA's layout script (caught by LVS), Cf drawn as two units (caught by the model's gain row), and the pseudo-resistors' gates labelled settle in place of the line (caught by the f_low row). `.ci/run` on a clean clone with an empty HOME, which builds the netlists, the layouts and the model from source and runs the unit tests and the three configurations, took 7 min 1 s on 8 cores in its last run before this release.
 
 ## Status
 
