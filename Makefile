@@ -6,7 +6,8 @@ DRAWN := hesmar_ota hesmar_cmfb
 MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 BUILD := build
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
-BENCHES := ac noise loop_dm loop_cm loop_settle psrr startup release tran ciss linearity linearity_1hz
+BENCHES := ac noise loop_dm loop_cm loop_settle psrr startup release release_pm tran ciss linearity linearity_1hz \
+           restore_threshold restore_pulse restore_powerup restore_recovery drift mode_change
 XSCHEM := xschem -n -s -q -x --tcl 'set undo_type memory'
 OSDI := $(BUILD)/model/hesmar_channel.osdi
 MODEL_CORNERS := tt ss_cold ff_hot
@@ -87,6 +88,7 @@ corners: deps netlist gds
 
 mc: deps netlist gds
 	signoff sim signoff/hesmar.toml psrr --samples 20
+	signoff sim signoff/hesmar.toml settle_device --samples 2 --corner tt,ss_cold,ff_hot
 	signoff sim signoff/hesmar.toml release_mc --samples 50
 
 # Run the channel benches once at the crossings of the ranges

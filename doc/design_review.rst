@@ -313,3 +313,8 @@ The channel with its core drawn was reviewed once more for what happens below 1 
      - medium
      - The ``ac`` and ``noise`` benches set reltol 2e-4 (at 1e-4 and 1e-5 the op failed on some mismatch samples).
      - Record "gmin sensitivity of the low corner"; failure note "Loose op at the gates".
+   * - L11
+     - At fs and 70 C the restore stays idle, and a full-scale signal at a release refires it. Documents described the former element.
+     - medium
+     - Documents restated from the sign-off run. SoC pulses settle 100 ms.
+     - Both restore failure notes.

@@ -20,7 +20,7 @@ The runs are made in this order at the corner, each deck from the corner's heade
 
 The gate level comes from the OTA's own followers through the return tap: the tap's midpoint is the followers' midpoint, and each gate settles on its return, so in the loop run the gates sit at the followers' level. Each receiving run's bias pin is read back, and the bias run's current at that pin level must lie within 0.5% of the current fed at half the supply, or the bench fails. The restore's ibias pin sits 0.17 V under VDD at ff_hot, so the bias sweep runs to vdd - 0.05 V.
 
-The channel run and the element run set `reltol=1e-4`, as the ac and noise benches do, because the gates have no DC path but the element. The element run also sets `abstol=1e-20` and starts each sweep from a fresh operating point at balance (failure note "Element sweep continued from another sweep").
+The channel run sets `reltol=2e-4`, as the ac and noise benches do, because the gates have no DC path but the element. The element run sets `reltol=1e-4` and `abstol=1e-20` and starts each sweep from a fresh operating point at balance (failure note "Element sweep continued from another sweep").
 
 The rows model_gain_error and model_f_low_error run at ±0.3 V of electrode offset in both modes, so with model_noise and model_gain a corner has five points. Only the channel run, the input network run and the model run read a row's settings (electrode_offset and monitor). The other block runs read none of them, so they are made once for every point of a corner in one `signoff` run: the first point to come makes them in a folder beside its own (`blocks_KEY`, where KEY is a hash of the header without the rows' settings, the cells, every block deck and `hesmar/model.py`) while it holds a lock, and the other points wait for it and fit from the same files. A corner took 4 min 54 s when each point made its own block runs and takes 2 min 22 s to 2 min 53 s with them shared.
 

@@ -31,7 +31,7 @@ The hold and release devices set the time constant of each gate while settle is 
 | ss_cold | 14.6 nS | 0.078 | 11.7 nS | 10.2 nS | 2.10 ms |
 | ff_hot | 7.16 uS | 0.008 | 7.00 uS | 6.89 uS | 0.003 ms |
 
-The two seeds agree within 1.6% at the 4.5σ device. A gate 300 mV off its return comes within 1 mV in ln(300) = 5.7 time constants, 12 ms at ss_cold for a 4.5σ device, which the README's 16 ms pulse and the restore's one-shot of at least 0.29 s cover.
+The two seeds agree within 1.6% at the 4.5σ device. A gate 300 mV off its return comes within 1 mV in ln(300) = 5.7 time constants, 12 ms at ss_cold for a 4.5σ device, which the 100 ms settle pulse that the SoC gives and the restore's one-shot of at least 0.29 s cover.
 
 ## Changing the mode while the channel runs
 

@@ -85,22 +85,23 @@ At every crossing the block powered up idle with its outputs at vdd/2, and hold 
 
 ## The channel
 
-Runs: the `restore_recovery` rows of the run above (`build/runs/restore`). Source: the OTA and the common-mode amplifier extracted from their layouts, the input network, bias and restore as schematics.
+Runs: the `restore_recovery` rows of `signoff run signoff/hesmar.toml` (logs in `build/signoff/hesmar`), both modes, and the overload record (`make overload`, `doc/overload.md`, runs in `build/overload/`). Source: the OTA and the common-mode amplifier extracted from their layouts, the input network, bias and restore as schematics.
 
-| Corner | Step | Restore pulses | Start | Pulse | Recovery into ±20 mV | Peak |
-|---|---|---|---|---|---|---|
-| tt | -300 mV | 1 | 33 us | 0.441 s | 0.441 s | -1.616 V |
-| tt | +300 mV | 1 | 33 us | 0.439 s | 0.439 s | +1.618 V |
-| ss_cold | -300 mV | 1 | 45 us | 0.526 s | 0.526 s | -1.461 V |
-| ss_cold | +300 mV | 1 | 45 us | 0.526 s | 0.526 s | +1.464 V |
-| ff_hot | -300 mV | 1 | 24 us | 0.315 s | 0.315 s | -1.758 V |
-| ff_hot | +300 mV | 1 | 24 us | 0.315 s | 0.316 s | +1.761 V |
+| Corner | Restore pulses | Start | Pulse | Recovery into ±20 mV, diagnostic | Recovery into ±20 mV, monitor |
+|---|---|---|---|---|---|
+| tt | 1 | 33 us | 0.440 s | 0.440 to 0.441 s | 0.441 s |
+| ss_cold | 1 | 45 us | 0.526 s | 0.526 to 0.527 s | 0.526 to 0.527 s |
+| ff_hot | 1 | 24 us | 0.316 s | 0.316 s | 0.316 s |
 
-The output is within ±20 mV as soon as the pulse ends: 1.5 s after the step it sits within 0.05 mV of zero, since the pulse lasts more than five of the electrodes' 47 ms time constants. The pulse is longer here than in the block benches because the bias block gives the restore 82 nA at tt and 63 nA at ss_cold, and shorter at ff_hot with 113 nA. The railed output is 1.46 to 1.76 V differential, well beyond the threshold. `release`, whose rows power up with a 2 ms settle pulse and expect the channel to release, still gives -5.5, -6.1 and -4.2 mV at tt, ss_cold and ff_hot (`build/runs/restore_corners2`), since the block powers up idle.
+The output is within ±20 mV as soon as the pulse ends and stays within 0.6 mV of its resting level, since the pulse lasts more than five of the electrodes' 47 ms time constants. The pulse is longer here than in the block benches because the bias block gives the restore 82 nA at tt and 63 nA at ss_cold, and shorter at ff_hot with 113 nA. Over 20 mismatch samples at ss_cold in diagnostic mode the pulse lasts 0.43 to 0.70 s and every sample is back at its release (overload record); the block rows restore_pulse and restore_pulse_mc, which hold 0.25 to 0.6 s, judge the block on an ideal 0.1 uA sink at tt. The railed output is 1.46 to 1.76 V differential, well beyond the threshold. The restore never fired during the linearity runs at 10 Hz and 1 Hz in either mode (rows restore_false and restore_false_1hz), nor after any power-up pulse of the overload record.
+
+These recovery times hold with no signal on the leads. A release stores the input of that instant, so a signal present at the end of the pulse can carry the output past the threshold again. With a 5 mV-peak 10 Hz sine on the leads the restore fired three times in the 1.5 s after a ±300 mV step at ss_cold in both modes and five times at ff_hot in diagnostic mode, and once at tt and at ff_hot in monitor mode (failure note "Restore fires again on a full-scale signal").
+
+The restore was shown at tt, ss_cold and ff_hot in both modes, over 20 samples at ss_cold, and at the four crossings above. At fs (fast PMOS, slow NMOS) and 70 C it does not fire at 1.62, 1.8 or 1.98 V: after a ±300 mV step with settle held low the outputs stay railed at up to ±1.77 V, because the copy device XMCN at VSG = 0 leaks as much as its one-unit sink takes (failure note "Restore does not fire at fs and 70 C"). There the SoC must pulse settle itself when an output leaves its range.
 
 ## The whole configuration
 
-`signoff run signoff/hesmar.toml -j 2 --out build/runs/signoff_full`, with the restore in the channel and its rows added, ended in SIGNOFF PASS: 33 of 33 rows and both planted faults. The channel's supply current row reads 11.67 uA at tt.
+`signoff run signoff/hesmar.toml` with the restore, the bias-set element and both modes ended in SIGNOFF PASS: 45 of 45 items and 4 of 4 planted faults. The channel's supply current row reads 12.0 uA at tt, the restore included.
 
 ## Area and current
 
@@ -117,7 +118,7 @@ The timing gates take 1800 um2, the two 920 um strips of 0.35 um res_high_po abo
 
 ## Open items
 
-- The rows `restore_recovery` and `restore_single` run at the channel's default mode only. The input network's monitor mode and its new feedback element are being built elsewhere, and the recovery there will need the same rows.
-- No channel-level row holds the restore quiet inside the input range (the design review's `restore_false`). The threshold rows hold 0.65 V at least on the block, against 0.55 V of output at full scale. The `linearity` and `linearity_1hz` benches, whose 5 mV sine through the electrodes with ±300 mV of offset swings the output by 0.49 V peak, gave the same THD and gain as before the restore at every corner (0.029, 0.042 and 0.034% at 10 Hz, `signoff sim signoff/hesmar.toml linearity linearity_1hz -j 2 --out build/runs/restore_linearity`); a restore pulse would have shorted the outputs for 0.3 s.
-- The channel model does not contain the restore.
-- The block is a schematic; it is not drawn.
+- The block is a schematic. It is not drawn.
+- At fs and 70 C the restore does not fire.
+- A full-scale signal at the end of a pulse can fire the restore again.
+- The pulse width in the channel follows the bias block's ib_restore output, which is PTAT and moves from 63 to 113 nA over the corners. The recovery row holds with 0.3 s of margin at the slowest sample.
