@@ -71,7 +71,7 @@ The drawn cells pass `signoff run signoff/hesmar_ota.toml` and `signoff run sign
 
 | Cell | Size | DRC | LVS | Extracted wiring | Row |
 |---|---|---|---|---|---|
-| hesmar_ota | 63376 um2 | 0 errors | 129 devices match | 5.41 pF | pm_dm 91.1 deg at worst |
+| hesmar_ota | 63376 um2 | 0 errors | 129 devices match | 5.41 pF | pm_dm 91.2 deg at worst |
 | hesmar_cmfb | 10789 um2 | 0 errors | 18 devices match | 0.28 pF | pm_cm 84.5 deg at worst |
 
 Five planted faults are run by `signoff run`, each a patch applied to a copy: one pair unit's gate on inn in the OTA's layout script (caught by LVS), Cf drawn as two units (caught by the model's gain row), the element's replica gate labelled on the element's gate (caught by f_low_diagnostic), and two faults of the model alone, a swapped sign of the gate-to-output coupling and a halved return tap (caught by model_gain_error and model_f_low_error).

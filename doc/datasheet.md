@@ -151,7 +151,7 @@ Electrode steps of ±300 mV with settle held low, run on the model at tt in diag
 
 | Cell | Area | DRC | LVS | Row |
 |---|---|---|---|---|
-| hesmar_ota | 63376 um2 | 0 errors | 129 devices, 10 ports match | pm_dm 91.1 deg at worst |
+| hesmar_ota | 63376 um2 | 0 errors | 129 devices, 10 ports match | pm_dm 91.2 deg at worst |
 | hesmar_cmfb | 10789 um2 | 0 errors | 18 devices, 7 ports match | pm_cm 84.5 deg at worst |
 
 | OTA | Common-mode amplifier |
