@@ -154,14 +154,14 @@ In diagnostic mode each element returns to the divider's 0.04 tap and its well s
 
 After an electrode step the restore brings the channel back by itself. When |outp - outn| exceeds its threshold (0.77 to 0.86 V, 7.7 to 8.6 mV at the input), the restore raises `restoring` and holds the channel in settle for 0.32 s (ff_hot) to 0.53 s (ss_cold), and for up to 0.70 s over 20 samples at ss_cold. A new overload during the pulse extends it. Discard the samples while `restoring` is high, because they carry the shorted outputs and not the signal.
 
-After a ±300 mV step with `settle` held low and no signal on the leads, the output is back within ±20 mV as soon as the pulse ends, at the latest 527 ms after the step at the corners and 0.70 s over 20 samples at ss_cold, in both modes (row restore_recovery, overload record). A release stores the input of that instant, so a full-scale signal present at the end of a pulse can carry the output past the threshold again. With a 5 mV-peak 10 Hz sine on the leads the restore fired three times in the 1.5 s after the step at ss_cold in both modes and five times at ff_hot in diagnostic mode, and was still in a pulse at the end (failure note "Restore fires again on a full-scale signal"). `restoring` marks every pulse. The restore never fired during the 5 mV linearity runs, whose sine starts after the release (rows restore_false and restore_false_1hz).
+After a ±300 mV step with `settle` held low and no signal on the leads, the output is back within ±20 mV as soon as the pulse ends, at the latest 527 ms after the step at the corners and 0.70 s over 20 samples at ss_cold, in both modes (row restore_recovery, overload record). A release stores the input of that instant, so a full-scale signal present at the end of a pulse can carry the output past the threshold again. With a 5 mV-peak 10 Hz sine on the leads the restore fired three times in the 1.5 s after the step at ss_cold in both modes and five times at ff_hot in diagnostic mode, and was still in a pulse at the end (failure note "Restore fires again on a full-scale signal", extracted core). `restoring` marks every pulse. The restore never fired during the 5 mV linearity runs, whose sine starts after the release (rows restore_false and restore_false_1hz).
 
-The restore was run at tt, ss_cold and ff_hot in both modes, over 20 samples at ss_cold in diagnostic mode, and at the four crossings of the record "Crossing runs". At fs (fast PMOS, slow NMOS) and 70 C it does not fire at 1.62, 1.8 or 1.98 V, and after a ±300 mV step the outputs stay railed (failure note "Restore does not fire at fs and 70 C").
+The restore was run at tt, ss_cold and ff_hot in both modes, over 20 samples at ss_cold in diagnostic mode, and at the four crossings of the record "Crossing runs". At fs (fast PMOS, slow NMOS) and 70 C it does not fire at 1.62, 1.8 or 1.98 V, and after a ±300 mV step the outputs stay railed (failure note "Restore does not fire at fs and 70 C", extracted core).
 
 What the SoC must do:
 
 - Hold `settle` high for at least 100 ms at power-up. The electrodes recover with their own 47 ms time constant from the charge that Cin draws through them at power-up, and 100 ms keeps the output within ±20 mV after the release at every corner in both modes (250 ms within 0.7 mV). A 2 ms pulse leaves up to -206 mV, which decays only with the low corner (overload record, power-up section). At ss_cold the hold devices are barely on, and a 4.5σ device needs 12 ms to bring its gate within 1 mV (record "Release states"), so a pulse of a few milliseconds also leaves mismatched gates unsettled there.
-- Pulse `settle` for at least 100 ms when an output leaves its range and `restoring` has not risen, as at fs and 70 C. A 100 ms pulse 10 ms after a ±300 mV step brought the output back within ±20 mV 0.11 s after the step there, at every supply and in both modes.
+- Pulse `settle` for at least 100 ms when an output leaves its range and `restoring` has not risen, as at fs and 70 C. A 100 ms pulse 10 ms after a ±300 mV step brought the output back within ±20 mV 0.11 s after the step there, at every supply and in both modes (the same failure note, extracted core).
 
 The SoC may pulse `settle` at any other time, and its pulse is ORed with the restore's.
 

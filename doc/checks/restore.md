@@ -97,7 +97,7 @@ The output is within ±20 mV as soon as the pulse ends and stays within 0.6 mV o
 
 These recovery times hold with no signal on the leads. A release stores the input of that instant, so a signal present at the end of the pulse can carry the output past the threshold again. With a 5 mV-peak 10 Hz sine on the leads the restore fired three times in the 1.5 s after a ±300 mV step at ss_cold in both modes and five times at ff_hot in diagnostic mode, and once at tt and at ff_hot in monitor mode (failure note "Restore fires again on a full-scale signal").
 
-The restore was shown at tt, ss_cold and ff_hot in both modes, over 20 samples at ss_cold, and at the four crossings above. At fs (fast PMOS, slow NMOS) and 70 C it does not fire at 1.62, 1.8 or 1.98 V: after a ±300 mV step with settle held low the outputs stay railed at up to ±1.77 V, because the copy device XMCN at VSG = 0 leaks as much as its one-unit sink takes (failure note "Restore does not fire at fs and 70 C"). There the SoC must pulse settle itself when an output leaves its range.
+The restore was shown at tt, ss_cold and ff_hot in both modes, over 20 samples at ss_cold in diagnostic mode, and at the four crossings above. At fs (fast PMOS, slow NMOS) and 70 C it does not fire at 1.62, 1.8 or 1.98 V: after a ±300 mV step with settle held low the outputs stay railed at up to ±1.77 V, because the copy device XMCN at VSG = 0 leaks as much as its one-unit sink takes (failure note "Restore does not fire at fs and 70 C"). There the SoC must pulse settle itself when an output leaves its range.
 
 ## The whole configuration
 

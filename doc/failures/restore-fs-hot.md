@@ -6,4 +6,4 @@ Cause: on the side of the low output the native follower is off, so its PMOS dio
 
 Fix: none in this release. The README tells the SoC to pulse settle itself for 100 ms when an output leaves its range, which brought the output back within ±20 mV 0.11 s after the step at fs and 70 C at all three supplies and in both modes.
 
-Runs: a scratch copy of `signoff/hesmar.toml` with three fs corners at 70 C added (fs, 1.62, 1.8 and 1.98 V, passives typical), `signoff sim ... restore_recovery`, `signoff sim ... overload --at pulse_s=0.1 --at delay_s=0.01 --at step_mv=-300,300 --at monitor=0,1 --at record_s=1.5`, and a scratch operating-point deck of the restore alone on an ideal 0.1 uA sink. Nothing of these is in the project's configuration or CI.
+Runs: a scratch copy of `signoff/hesmar.toml` in `build/` with three fs corners at 70 C added (fs, 1.62, 1.8 and 1.98 V, passives typical), and with it `signoff sim ... restore_recovery` (run `build/runs/restore_fs_hot`) and `signoff sim ... overload --at pulse_s=0.1 --at delay_s=0.01 --at step_mv=-300,300 --at monitor=0,1 --at power_s=0.25 --at step_s=0.3 --at record_s=1.5` (run `build/runs/overload_fs_hot_soc`), both with the OTA and the common-mode amplifier extracted and the input network, bias and restore as schematics. The leakage comes from a scratch operating-point deck of the restore alone, schematic, on an ideal 0.1 uA sink with its outputs held 1.6 V apart by ideal sources, at tt, ss_cold, ff_hot and the three fs corners (run `build/runs/restore_leak`). None of these is in the project's configuration or CI.
